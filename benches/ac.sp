@@ -1,0 +1,55 @@
+AC response of the receiver channel
+.include $ROOT/cells/rx_channel.spice
+.include $ROOT/benches/fixture.inc
+ipd pd 0 dc 0 ac 1
+vgain gainsrc 0 {vdd}
+xdut iin outp outn gain_hi vdd 0 rx_channel
+
+.control
+save vdd outp outn xdut.inp xdut.inn
+
+* keep the supply for the gain pin
+op
+let supply = v(vdd)
+set supply = $&supply
+
+* sweep high gain
+ac dec 50 1e5 3e9
+let meas_tz = v(outp) - v(outn)
+let meas_fref = 20e6
+.endc
+.include $ROOT/benches/meas/bandwidth.inc
+.control
+let bw_hg_mhz = meas_bw / 1e6
+echo "tz_hg_dbohm = $&meas_tz_db"
+echo "bw_hg_mhz = $&bw_hg_mhz"
+echo "peaking_hg_db = $&meas_peaking_db"
+set tz_hg_dbohm = $&meas_tz_db
+
+* sweep low gain
+alter vgain dc = 0
+ac dec 50 1e5 3e9
+let meas_tz = v(outp) - v(outn)
+let meas_fref = 20e6
+.endc
+.include $ROOT/benches/meas/bandwidth.inc
+.control
+let gain_step_db = $tz_hg_dbohm - meas_tz_db
+let bw_lg_mhz = meas_bw / 1e6
+echo "tz_lg_dbohm = $&meas_tz_db"
+echo "peaking_lg_db = $&meas_peaking_db"
+echo "bw_lg_mhz = $&bw_lg_mhz"
+echo "gain_step_db = $&gain_step_db"
+
+* converter pole, inn over inp
+alter vgain dc = $supply
+ac dec 50 1e3 1e8
+let meas_tz = v(xdut.inn) / v(xdut.inp)
+let meas_fref = 1e3
+.endc
+.include $ROOT/benches/meas/bandwidth.inc
+.control
+let s2d_pole_mhz = meas_bw / 1e6
+echo "s2d_pole_mhz = $&s2d_pole_mhz"
+.endc
+.end

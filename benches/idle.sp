@@ -1,0 +1,25 @@
+Idle levels and supply power
+.include $ROOT/cells/rx_channel.spice
+.include $ROOT/benches/fixture.inc
+ipd pd 0 dc 0
+vgain gainsrc 0 {vdd}
+xdut iin outp outn gain_hi vdd 0 rx_channel
+
+.control
+save vdd vdd#branch xdut.tia xdut.vcm xdut.xgain.tail
+
+* settle with no light
+tran 2n 3u 0 10n
+
+* read the last point
+let last = length(time) - 1
+let power_mw = -v(vdd)[last] * i(vdd)[last] * 1e3
+let tail_v = v(xdut.xgain.tail)[last]
+let tia_v = v(xdut.tia)[last]
+let vcm_v = v(xdut.vcm)[last]
+echo "power_mw = $&power_mw"
+echo "tail_v = $&tail_v"
+echo "tia_v = $&tia_v"
+echo "vcm_v = $&vcm_v"
+.endc
+.end

@@ -1,0 +1,22 @@
+High-gain pulse response
+.include $ROOT/cells/rx_channel.spice
+.include $ROOT/benches/fixture.inc
+ipd pd 0 dc 0 pulse(0 20u 5n 0.5n 0.5n 3.5n 1u)
+vgain gainsrc 0 {vdd}
+xdut iin outp outn gain_hi vdd 0 rx_channel
+
+.control
+save outp outn
+
+* 20 uA for 4 ns at half height
+tran 10p 40n 0 10p
+let meas_sig = v(outp) - v(outn)
+.endc
+.include $ROOT/benches/meas/halfwidth.inc
+.control
+let width_ns = meas_width * 1e9
+let peak_mv = meas_peak * 1e3
+echo "width_ns = $&width_ns"
+echo "peak_mv = $&peak_mv"
+.endc
+.end
