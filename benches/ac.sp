@@ -14,7 +14,7 @@ let supply = v(vdd)
 set supply = $&supply
 
 * sweep high gain
-ac dec 50 1e5 3e9
+ac dec 50 1e5 1e10
 let meas_tz = v(outp) - v(outn)
 let meas_fref = 20e6
 .endc
@@ -28,7 +28,7 @@ set tz_hg_dbohm = $&meas_tz_db
 
 * sweep low gain
 alter vgain dc = 0
-ac dec 50 1e5 3e9
+ac dec 50 1e5 1e10
 let meas_tz = v(outp) - v(outn)
 let meas_fref = 20e6
 .endc

@@ -1,14 +1,15 @@
 High-gain pulse response
 .include $ROOT/cells/rx_channel.spice
 .include $ROOT/benches/fixture.inc
-ipd pd 0 dc 0 pulse(0 20u 5n 0.5n 0.5n 3.5n 1u)
+.param iamp=20u
+ipd pd 0 dc 0 pulse(0 {iamp} 5n 0.5n 0.5n 3.5n 1u)
 vgain gainsrc 0 {vdd}
 xdut iin outp outn gain_hi vdd 0 rx_channel
 
 .control
 save outp outn
 
-* 20 uA for 4 ns at half height
+* 20 uA for 4 ns at half height, unless iamp is set
 tran 10p 40n 0 10p
 let meas_sig = v(outp) - v(outn)
 .endc

@@ -1,33 +1,35 @@
 Start-up of the bias after a supply ramp
+
+* ramp the supply from 0 V over 10 us
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xbias vbn vbp vcm vdd 0 beta_bias
 
-* gain-stage pair and tail
+* load vbn and vcm as the gain stage does
 rgate vcm gate 1meg
 xpairp vdd gate tail 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpairn vdd gate tail 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
-* follower sinks
+* sink the follower currents
 rsinkp vdd sinkp 1.2k
 xsinkp sinkp vbn 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=7.25 as=10.88 pd=51.16 ps=76.74
 rsinkn vdd sinkn 1.2k
 xsinkn sinkn vbn 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=7.25 as=10.88 pd=51.16 ps=76.74
 
-* input-stage current source into about 0.85 V
+* feed the input stage's node near 0.85 V
 xsource feed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=64.06 ps=85.41
 rfeed feed 0 1.4k
 
 .control
 save vdd xbias.source2
 
-* reference at the full supply
+* read the reference at the full supply
 op
 let iref_op = v(xbias.source2)
 set iref_op = $&iref_op
 echo "operating point: $iref_op V across the multiplier resistor"
 
-* ramp the supply from 0 V
+* run the ramp and settle
 tran 10n 40u 0 10n
 let meas_sig = v(xbias.source2)
 let meas_t0 = 10e-6

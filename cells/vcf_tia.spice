@@ -1,42 +1,43 @@
 * VCF input stage
 .subckt vcf_tia iin fb tia gain_hi vbp vdd vss
 
-* inverter
+* inverter, 1.2 mA at tt
 * lvt at the shortest modelled length keeps Vsg overdrive at ss_cold, 1.62 V
 xmp1 tia iin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8
-+ ad=6.96 as=8.7 pd=55.28 ps=69.1
++ ad=6.96 as=8.7 pd=50.32 ps=62.9
 * sets the trip point near vdd/2 against Mp1
 xmn2 tia iin vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=4.35 pd=24.64 ps=36.96
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * feedforward device
 * shares Vgs with Mn2, so its current is set by the width ratio and fed by Mp4
 xmn3 tia gate3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=11.16 ps=22.32
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 * Rg, 500 ohm: pole with Cgs3 near 2 GHz, 40 nA of the noise budget
 xrg iin gate3 vss sky130_fd_pr__res_high_po w=1 l=0.75
 
 * feedforward current source, 600 uA from vbp
 xmp4 tia vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6
-+ ad=8.7 as=11.6 pd=64.06 ps=85.41
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * feedback resistor, 2.5 kOhm
 * two squares wide to hold its ratio to Rf_lg over process
 xrf fb iin vss sky130_fd_pr__res_high_po w=2 l=14.15
 
 * low-gain path
-* Rf_lg with the closed switch brings Rf_eff near 260 ohm, (gm1 + gm2) Rf_eff about 2.5
-xrflg fb lgmid vss sky130_fd_pr__res_high_po w=4 l=2.0
-* The switch sits at iin, the lowest node of the path, so its Vgs grows with the pulse; with its
-* source at the Rf_lg end, Ron tripled at 500 uA at ss_hot.
-* isolated p-well over deep n-well: body on its source when closed, so no body effect at mid-rail
-xmsw lgmid swgate iin swbody sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20
-+ ad=29.0 as=31.9 pd=225.8 ps=248.38
+* Rf_lg and the closed switch bring Rf_eff to 210 to 315 ohm, (gm1 + gm2) Rf_eff 2.3 to 3.8
+xrflg1 fb lgmid vss sky130_fd_pr__res_high_po w=6 l=1.775
+xrflg2 lgsrc iin vss sky130_fd_pr__res_high_po w=6 l=0.56
+* The switch sits between the two parts of Rf_lg. The 100 ohm part on the iin side lifts its source
+* by about as much as iin falls at 500 uA, so Vgs and Ron stay put through the pulse.
+* isolated p-well over deep n-well, body on its source when closed, so no body effect at mid-rail
+xmsw lgmid swgate lgsrc swbody sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20
++ ad=29.0 as=31.9 pd=205.8 ps=226.4
 
 * body switches
 * Tie the well to vss while the switch is open, so that its junctions load ground instead of
 * bridging Rf; a well tied to its source halved the high-gain bandwidth.
-xmbs swbody swgate iin swbody sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xmbs swbody swgate lgsrc swbody sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbg swbody gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,6 +47,7 @@ xmpg swgate gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmng swgate gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wire loads, until drawn
 * The p-well to deep n-well junction under the switch is carried as 90 fF on swbody, because
 * the kit's pw2dn diode model leaks microamps at a well area given in um2.
@@ -55,4 +57,5 @@ cwfb fb vss 10f
 cwgate3 gate3 vss 5f
 cwwell swbody vdd 90f
 cwlg lgmid vss 5f
+cwlgsrc lgsrc vss 5f
 .ends vcf_tia

@@ -1,0 +1,44 @@
+# Receiver channel
+
+CONFIG := signoff/rx_channel.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all setup main test signoff pending switch-load clean
+
+all: main
+
+# Install the simulator and the Python test tools
+setup: $(VENV)/.done
+	@command -v ngspice >/dev/null || { echo "installing ngspice"; apt-get update -q && apt-get install -y -q ngspice; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed; the project needs it"; exit 1; }
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Run the channel's pulse and AC responses at typical
+main: setup
+	signoff sim $(CONFIG) pulse_hg --corner tt
+	signoff sim $(CONFIG) ac --corner tt
+
+# Run the project's own tests
+test: setup
+	$(PYTHON) -m pytest -v -p no:cacheprovider tests
+
+# Run the whole sign-off and print what stays open
+signoff: setup
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+# Compare high-gain bandwidth with and without the low-gain switch
+switch-load: setup
+	scripts/switch_load.sh

@@ -1,0 +1,57 @@
+Design review of the channel plan
+=================================
+
+The plan was reviewed before design by hand calculation, with no simulation, and then fixed. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Status gives the figure now, from the transistor schematic with estimated wire loads. Unless a row names another run, the figures come from ``signoff run signoff/rx_channel.toml`` over the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 20 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - At ss_cold with no input, the inverter's trip point (tia 0.76 to 0.85 V) against a pair Vgs of 0.67 to 0.75 V leaves the lvt pair's tail 0.03 to 0.18 V, under the 0.2 V limit.
+     - serious
+     - Cc couples tia to inp, and Rb biases both pair inputs from vcm, the Vgs of a replica at the pair's density plus an IR drop, so the trip point no longer sets the tail.
+     - idle at every corner (tail_v, tia_v, vcm_v); mismatch at ss_cold and ss_hot.
+     - Met. tail_v is 0.32 V at ss_cold and 0.38 V at tt; tia_v is 0.88 V and vcm_v 1.08 V at ss_cold. Mismatch keeps 30 of 30 samples at both slow corners.
+   * - DR-2
+     - Low gain taken as Rf alone. With Rf_eff near 100 ohm, Tz = (1 - gm Rf)/(gm + 1/Rout) changes sign between corners, and the 500 uA pulse starts with the wrong sign.
+     - serious
+     - Low gain is budgeted with the full expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted in low gain.
+     - ac at every corner (tz_lg_dbohm, gain_step_db, peaking_lg_db); pulse_lg at every corner.
+     - Met. tz_lg_dbohm is 42.6 to 47.9, gain_step_db 28.3 or more, peaking_lg_db 0.014 or less, and the pulse peak error -12.2 % at ss_cold and within 4.2 % elsewhere. A design-time operating-point run on the schematic, not kept in the project, gave (gm1 + gm2) Rf_eff of 2.3 at ss_cold and 2.6 at ss_hot.
+   * - DR-3
+     - A mid-rail switch with its body at vss has kilohms of Ron at ss_cold, and one sized for 10 ohm puts 0.2 to 0.5 pF on in and tia.
+     - serious
+     - One nfet_01v8_lvt in an isolated p-well over deep n-well. Its well is tied to its source while closed and to vss while open, and its Ron counts in Rf_eff.
+     - ac and loop in both gains at every corner; ``make switch-load``; pulse_lg at ss_cold and ff_hot.
+     - Met. ``make switch-load`` reads 603.6 MHz with the switch and 620.9 MHz without it at tt, 2.8 % lost. Phase margin is 55.4 deg or more in high gain and 68.7 deg or more in low gain. pulse_lg reads -12.2 % at ss_cold and -0.01 % at ff_hot.
+   * - DR-4
+     - inoise_total divides by Tz(f) at each frequency and reads 207 nA at tt against about 102 nA by the specification's definition.
+     - serious
+     - The noise bench runs AC at 20 MHz first and divides the rms output noise by that transimpedance. inoise_total is never used.
+     - Known-answer cases in tests/cases (noisediv_rc and noisediv_squared), run by ``make test``.
+     - Met. A 2.5 kOhm resistor with one 300 MHz pole reads 50.49 nA against 50.5 nA. ngspice 45 reports onoise_total in V rms unless sqrnoise is set, so the measurement takes the square root only in that case.
+   * - DR-5
+     - At ff_cold Rf falls to 2.0 kOhm, and the full expression gives 71.6 dBOhm, under the plan's 72 dBOhm floor.
+     - minor
+     - Rf of 2.5 kOhm, with the gain stage raised to 3.4 at tt.
+     - ac at ff_cold and ff_hot.
+     - Met. tz_hg_dbohm is 73.3 at ff_cold and 72.3 at ff_hot.
+   * - DR-6
+     - Rg, Mp4's channel noise and Mp1's 0.2 pF were left out of the noise and capacitance budgets, so the total is 110 to 125 nA, not 100.
+     - minor
+     - Noise and input capacitance are budgeted part by part.
+     - Per-device .noise breakdown at tt and ss_hot, each line within 20 % of its budget.
+     - Open. The breakdown has not been run. The total is 155 nA at tt and 190 nA at ff_hot, above the plan's 125 nA budget and under the 250 nA limit.
+   * - DR-7
+     - A weak-inversion pair compresses by 10 % at 13 uA in high gain at ss_cold, which would cut the dynamic range to about 3,100.
+     - minor
+     - The pair runs at W/L of 20, with gm/Id near 10 at ss_cold.
+     - pulse_hg at 50 uA at ss_cold; the model's dynamic range.
+     - Partly run. ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=X`` gives 7.57 mV/uA at 2 uA and 7.01 mV/uA at 50 uA, 7.4 % of compression. The model is not built.
