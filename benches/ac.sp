@@ -14,6 +14,7 @@ let supply = v(vdd)
 set supply = $&supply
 
 * sweep high gain
+* The sweep runs to 10 GHz so that the low-gain -3 dB point, near 2 GHz at ff_cold, is always inside it.
 ac dec 50 1e5 1e10
 let meas_tz = v(outp) - v(outn)
 let meas_fref = 20e6

@@ -6,8 +6,8 @@ xbias vbn vbp vcm vdd 0 beta_bias
 
 * load vbn and vcm as the gain stage does
 rgate vcm gate 1meg
-xpairp vdd gate tail 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpairn vdd gate tail 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpairp vdd gate tail 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xpairn vdd gate tail 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
 * sink the follower currents
@@ -17,7 +17,7 @@ rsinkn vdd sinkn 1.2k
 xsinkn sinkn vbn 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=7.25 as=10.88 pd=51.16 ps=76.74
 
 * feed the input stage's node near 0.85 V
-xsource feed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=64.06 ps=85.41
+xsource feed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 rfeed feed 0 1.4k
 
 .control

@@ -1,4 +1,4 @@
-"""Every MOS in the cells carries junction areas that fit its fingers."""
+"""Every MOS in the cells and benches carries junction areas that fit its fingers."""
 
 import sys
 from pathlib import Path
@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import junctions  # noqa: E402
 
 
-def test_cells_have_junctions():
-    cells = sorted((ROOT / "cells").glob("*.spice"))
+def test_cells_and_benches_have_junctions():
+    cells = sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "benches").glob("*.sp"))
     assert cells
     assert sum(junctions.check(path) for path in cells) == 0
 
