@@ -6,7 +6,7 @@ vgain gainsrc 0 {vdd}
 xdut iin outp outn gain_hi vdd 0 rx_channel
 
 .control
-save vdd outp outn xdut.inp xdut.inn
+save vdd outp outn xdut.inp xdut.inn xdut.midp xdut.midn
 
 * keep the supply for the gain pin
 op
@@ -42,8 +42,18 @@ echo "peaking_lg_db = $&meas_peaking_db"
 echo "bw_lg_mhz = $&bw_lg_mhz"
 echo "gain_step_db = $&gain_step_db"
 
-* converter pole, inn over inp
+* read the stage gains at 20 MHz in both gains
+ac lin 1 20e6 20e6
+let gain_stage_lg = mag((v(xdut.midp) - v(xdut.midn)) / (v(xdut.inp) - v(xdut.inn)))
+echo "gain_stage_lg = $&gain_stage_lg"
 alter vgain dc = $supply
+ac lin 1 20e6 20e6
+let gain_stage_hg = mag((v(xdut.midp) - v(xdut.midn)) / (v(xdut.inp) - v(xdut.inn)))
+let follower_gain = mag((v(outp) - v(outn)) / (v(xdut.midp) - v(xdut.midn)))
+echo "gain_stage_hg = $&gain_stage_hg"
+echo "follower_gain = $&follower_gain"
+
+* converter pole, inn over inp
 ac dec 50 1e3 1e8
 let meas_tz = v(xdut.inn) / v(xdut.inp)
 let meas_fref = 1e3

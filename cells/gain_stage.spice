@@ -9,12 +9,12 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd
 * tail, 300 uA from vbn
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
-* loads, 2.7 kOhm for a gain of 3.4 at tt
+* loads, 2.7 kOhm for a gain of 3.2 at tt
 * 4 um wide for matching
 xr1 vdd outp vss sky130_fd_pr__res_high_po w=4 l=31.96
 xr2 vdd outn vss sky130_fd_pr__res_high_po w=4 l=31.96
 
-* low-gain shunts, gain near 1.5
+* low-gain shunts, 1.85 kOhm for a gain of 1.4 at tt
 * The switch sits on the vdd side of its resistor, so its drain capacitance stays off the output in high gain.
 xm4 shuntp gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xm5 shuntn gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -22,6 +22,6 @@ xr3 shuntp outp vss sky130_fd_pr__res_high_po w=4 l=21.5
 xr4 shuntn outn vss sky130_fd_pr__res_high_po w=4 l=21.5
 
 * bandwidth limit
-* The noise row integrates up to 1 GHz, so about 25 fF across the outputs holds the stage near 800 MHz.
+* The noise row integrates up to 1 GHz, so about 25 fF across the outputs holds the stage near 600 MHz at tt.
 xc1 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 .ends gain_stage

@@ -13,7 +13,7 @@ xmn2 tia iin vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 * shares Vgs with Mn2, so its current is set by the width ratio and fed by Mp4
 xmn3 tia gate3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Rg, 500 ohm: pole with Cgs3 near 2 GHz, 40 nA of the noise budget
+* Rg, about 620 ohm, takes Mn3 out of the loop well above the band
 xrg iin gate3 vss sky130_fd_pr__res_high_po w=1 l=0.75
 
 * feedforward current source, 600 uA from vbp
@@ -21,7 +21,7 @@ xmp4 tia vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6
 + ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * feedback resistor, 2.5 kOhm
-* two squares wide to hold its ratio to Rf_lg over process
+* 2 um wide for a tighter value
 xrf fb iin vss sky130_fd_pr__res_high_po w=2 l=14.15
 
 * low-gain path

@@ -40,7 +40,7 @@ The plan was reviewed before design by hand calculation, with no simulation, and
    * - DR-5
      - At ff_cold Rf falls to 2.0 kOhm, and the full expression gives 71.6 dBOhm, under the plan's 72 dBOhm floor.
      - minor
-     - Rf of 2.5 kOhm, with the gain stage raised to 3.4 at tt.
+     - Rf of 2.5 kOhm, with the gain stage raised to 3.2 at tt.
      - ac at ff_cold and ff_hot.
      - Met. tz_hg_dbohm is 73.3 at ff_cold and 72.3 at ff_hot.
    * - DR-6

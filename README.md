@@ -15,7 +15,7 @@ This IP is one receiver channel of a 16-channel analog front end for an automoti
 | vcf_tia | cells/vcf_tia.spice | inverter Mp1/Mn2 closed by Rf (2.5 kOhm), feedforward device Mn3 behind Rg, current source Mp4, low-gain switch in an isolated p-well |
 | s2d_lpf | cells/s2d_lpf.spice | Cc couples tia to inp, Rb biases inp from vcm, Rs and Cs low-pass inp to inn near 0.6 MHz |
 | rx_core | cells/rx_core.spice | vcf_tia and s2d_lpf, the block that will be drawn |
-| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair, gain 3.4 in high gain and 1.5 in low gain |
+| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair, gain 3.2 in high gain and 1.4 in low gain at tt |
 | sf_driver | cells/sf_driver.spice | NMOS source followers into the comparator's 100 fF per side |
 | beta_bias | cells/beta_bias.spice | beta-multiplier reference with start-up, giving vbn, vbp and vcm |
 | rx_channel | cells/rx_channel.spice | the top level, with estimated wire loads between blocks |
@@ -53,6 +53,8 @@ Every figure below is from the transistor schematic, with junction areas and est
 | power with no input | 13 mW or less at tt | 5.80 mW | |
 | mismatch yield, 30 samples each at ss_cold and ss_hot | 29 of 30 | | 30 of 30 at both |
 
+The same ac bench prints the stage gains at 20 MHz. gain_stage reads 3.23 in high gain and 1.41 in low gain at tt (2.87 to 3.71 and 1.25 to 1.64 over the corners), and the followers read 0.86.
+
 In the mismatch runs the lowest transimpedance was 75.4 dBOhm and the largest output offset 20.8 mV, with an offset sigma of 6.1 mV at ss_cold. The model's agreement row and the stretch dynamic range are not measured yet, because the model is not built. signoff/pending lists these and every other open item.
 
 ## Sign-off
@@ -76,7 +78,7 @@ Each bench is a plain ngspice deck in benches/. It drives iin from a photodiode 
 
 | bench | figures |
 |---|---|
-| ac | tz_hg_dbohm, bw_hg_mhz, peaking_hg_db, tz_lg_dbohm, peaking_lg_db, gain_step_db, s2d_pole_mhz |
+| ac | tz_hg_dbohm, bw_hg_mhz, peaking_hg_db, tz_lg_dbohm, peaking_lg_db, gain_step_db, s2d_pole_mhz, and the stage gains gain_stage_hg, gain_stage_lg, follower_gain |
 | noise | in_rms_na, the output noise from 1 MHz to 1 GHz over the 20 MHz transimpedance |
 | loop | pm_hg_deg, pm_lg_deg, by double injection between tia and fb |
 | pulse_hg | width_ns, peak_mv |
