@@ -79,6 +79,15 @@ def noise():
     return {"in_rms": (50.5e-9, 0.02 * 50.5e-9)}
 
 
+def ringing():
+    # Q of 1 at 1 GHz, so damping 0.5: a settled 1 V step overshoots by exp(-pi z / sqrt(1 - z^2)),
+    # 16.30 % of the step, and the fall from the settled top dips below the 0.2 V base by as much.
+    # Reading the peak against zero instead of the base would give 13.6 %.
+    damping = 0.5
+    share = math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    return {"overshoot_pct": (100 * share, 0.02), "undershoot": (share, 0.2e-3)}
+
+
 KNOWN = {
     # 0.2 V base and 1.0 V top: the 0.6 V level is crossed halfway up the 10-12 ns edge
     # (11 ns) and halfway down the 16-20 ns edge (18 ns)
@@ -108,6 +117,13 @@ KNOWN = {
     "settle_big_first": {"settle": (6.5e-6 + 0.5e-6 / 3 - 1e-6, 0.002e-6)},
     # the last excursion (1.2 at 6.5 us) falls back through 1.02 at 6.5 + 0.5 (0.18 / 0.2) = 6.95 us
     "settle_small_first": {"settle": (5.95e-6, 0.002e-6)},
+    "overshoot_second_order": ringing(),
+    # a settled RC neither overshoots nor dips below its base
+    "overshoot_none": {"overshoot_pct": (0.0, 1e-4), "undershoot": (0.0, 1e-6)},
+    # level 1.0 V over the 0.1 V base, peaks 0.3 and 0.1 V above it, dips 0.3 and 0.1 V below the base
+    "overshoot_high_first": {"overshoot_pct": (30.0, 1e-4), "undershoot": (0.3, 1e-6)},
+    # as above in the other order, after a 0.5 V dip before the pulse that is no undershoot
+    "overshoot_low_first": {"overshoot_pct": (30.0, 1e-4), "undershoot": (0.3, 1e-6)},
 }
 
 # Missing or garbled inputs, and the figures that must then be absent
@@ -126,6 +142,11 @@ FAILING = {
     "peakerror_second_run": ["peak_error_pct"],
     "noisediv_no_tz": ["in_rms"],
     "settle_after_run": ["settle"],
+    "overshoot_no_signal": ["overshoot_pct", "undershoot"],
+    "overshoot_no_level_time": ["overshoot_pct", "undershoot"],
+    "overshoot_level_after_run": ["overshoot_pct", "undershoot"],
+    "overshoot_falling_pulse": ["overshoot_pct", "undershoot"],
+    "overshoot_second_run": ["overshoot_pct", "undershoot"],
 }
 
 
