@@ -4,7 +4,7 @@ CONFIG := signoff/rx_channel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup main test signoff pending switch-load clean
+.PHONY: all setup main test signoff pending switch-load layout-png clean
 
 all: main
 
@@ -42,3 +42,8 @@ clean:
 # Compare high-gain bandwidth with and without the low-gain switch
 switch-load: setup
 	scripts/switch_load.sh
+
+# Draw the core's layout picture for the documents
+layout-png:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it names the Python that has the klayout module"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
