@@ -17,8 +17,8 @@ xmn3 tia gate3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 xrg iin gate3 vss sky130_fd_pr__res_high_po w=1 l=0.75
 
 * feedforward current source, 600 uA from vbp
-xmp4 tia vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6
-+ ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmp4 tia vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8
++ ad=9.9 as=12.15 pd=62.64 ps=74.28
 
 * feedback resistor, 2.5 kOhm
 * 2 um wide for a tighter value
@@ -48,14 +48,4 @@ xmpg swgate gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xmng swgate gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads, until drawn
-* The p-well to deep n-well junction under the switch is carried as 90 fF on swbody, because
-* the kit's pw2dn diode model leaks microamps at a well area given in um2.
-cwin iin vss 30f
-cwtia tia vss 20f
-cwfb fb vss 10f
-cwgate3 gate3 vss 5f
-cwwell swbody vdd 90f
-cwlg lgmid vss 5f
-cwlgsrc lgsrc vss 5f
 .ends vcf_tia

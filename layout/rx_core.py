@@ -16,7 +16,7 @@ LAYERS = {
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# cut size, spacing, lower and upper enclosure, least pad side of each stack step
+# cut size and spacing, then each metal's enclosure of a cut and least pad side
 CUTS = {
     "licon": (0.17, 0.17),
     "mcon": (0.17, 0.19),
@@ -25,7 +25,9 @@ CUTS = {
     "via3": (0.20, 0.20),
 }
 STEPS = [("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
-PAD = {("li", "mcon"): 0.33, ("met1", "mcon"): 0.29, ("met1", "via1"): 0.32, ("met2", "via1"): 0.32,
+ENCLOSURE = {("li", "mcon"): 0.0, ("met1", "mcon"): 0.06, ("met1", "via1"): 0.085, ("met2", "via1"): 0.085,
+             ("met2", "via2"): 0.085, ("met3", "via2"): 0.085, ("met3", "via3"): 0.09, ("met4", "via3"): 0.065}
+PAD = {("li", "mcon"): 0.17, ("met1", "mcon"): 0.29, ("met1", "via1"): 0.32, ("met2", "via1"): 0.32,
        ("met2", "via2"): 0.37, ("met3", "via2"): 0.49, ("met3", "via3"): 0.49, ("met4", "via3"): 0.49}
 METALS = ["li", "met1", "met2", "met3", "met4"]
 
@@ -45,9 +47,12 @@ class Pen:
         number, datatype = LAYERS[name]
         return self.layout.layer(number, datatype)
 
+    def insert(self, name, x1, y1, x2, y2):
+        # Coordinates in nm
+        self.cell.shapes(self.layer(name)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
     def box(self, name, x1, y1, x2, y2):
-        self.cell.shapes(self.layer(name)).insert(
-            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+        self.insert(name, nm(x1), nm(y1), nm(x2), nm(y2))
 
     def cuts(self, name, x1, y1, x2, y2):
         # Fill a box with as many cuts as fit, centred
@@ -57,12 +62,11 @@ class Pen:
         rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
         left = nm(snap((x1 + x2 - (columns * pitch - space)) / 2))
         bottom = nm(snap((y1 + y2 - (rows * pitch - space)) / 2))
-        layer = self.layer(name)
         for column in range(columns):
             for row in range(rows):
                 x = left + column * nm(pitch)
                 y = bottom + row * nm(pitch)
-                self.cell.shapes(layer).insert(db.Box(x, y, x + nm(size), y + nm(size)))
+                self.insert(name, x, y, x + nm(size), y + nm(size))
 
     def via(self, x, y, bottom, top, width=0.0, height=0.0):
         # Stack cuts between two metals at (x, y), each pad at least width by height
@@ -73,9 +77,9 @@ class Pen:
             span_x = max(width - 0.2, size)
             span_y = max(height - 0.2, size)
             for metal in (lower, upper):
-                side = PAD[(metal, cut)]
-                half_x = max(side, width, span_x + 0.17) / 2
-                half_y = max(side, height, span_y + 0.17) / 2
+                enclosure = ENCLOSURE[(metal, cut)]
+                half_x = max(PAD[(metal, cut)], width, span_x + 2 * enclosure) / 2
+                half_y = max(PAD[(metal, cut)], height, span_y + 2 * enclosure) / 2
                 self.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
             self.cuts(cut, x - span_x / 2, y - span_y / 2, x + span_x / 2, y + span_y / 2)
 
@@ -87,6 +91,13 @@ class Pen:
         label_number, label_datatype = LABELS[metal]
         self.cell.shapes(self.layout.layer(label_number, label_datatype)).insert(
             db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
+
+
+class Transposed(Pen):
+    """Draws with x and y exchanged, for devices laid on their side."""
+
+    def insert(self, name, x1, y1, x2, y2):
+        super().insert(name, y1, x1, y2, x2)
 
 
 def snap(value):
@@ -212,14 +223,16 @@ def tap_strip(pen, x1, y1, x2, y2, kind, trim=(0.0, 0.0)):
 RES_HEAD = 2.08
 
 
-def resistor(pen, x0, y0, width, length):
+def resistor(pen, x0, y0, width, length, implants=True):
+    # Without implants the caller covers a bank of segments at once
     total = length + 2 * RES_HEAD
     pen.box("poly", x0, y0, x0 + width, y0 + total)
     pen.box("polyres", x0, y0 + RES_HEAD, x0 + width, y0 + RES_HEAD + length)
-    pen.box("psdm", x0 - 0.11, y0 - 0.11, x0 + width + 0.11, y0 + total + 0.11)
-    pen.box("npc", x0 - 0.095, y0 - 0.095, x0 + width + 0.095, y0 + total + 0.095)
     margin = max(0.2, (1.27 - width) / 2)
-    pen.box("rpm", x0 - margin, y0 - 0.2, x0 + width + margin, y0 + total + 0.2)
+    if implants:
+        pen.box("psdm", x0 - 0.11, y0 - 0.11, x0 + width + 0.11, y0 + total + 0.11)
+        pen.box("npc", x0 - 0.095, y0 - 0.095, x0 + width + 0.095, y0 + total + 0.095)
+        pen.box("rpm", x0 - margin, y0 - 0.2, x0 + width + margin, y0 + total + 0.2)
 
     # Slot contacts, 0.19 wide at a 0.71 um pitch across the body
     slots = max(1, int((width - 0.57 + 0.52) / 0.71 + 1e-6))
@@ -390,12 +403,12 @@ def draw_vcf_tia(layout):
     # Switch sources and drains
     strap(pen, switch, "lgsrc", 3.9, extend=(0.0, body["right"] - switch["right"]))
     pen.via(strip_x(body, "lgsrc")[0], 3.9, "met1", "met2")
-    strap(pen, switch, "lgmid", 5.6)
+    lgmid_end = max(strap(pen, switch, "lgmid", 5.6))
     rflg1_x = (rflg1["left"] + rflg1["right"]) / 2
     rflg2_left = rflg2["left"] + 1.2
     pen.box("met2", body["right"], 3.65, rflg2_left + 0.16, 4.15)
     pen.via(rflg2_left, 4.1, "met1", "met2")
-    pen.box("met2", switch["right"], 5.35, rflg1_x + 0.16, 5.85)
+    pen.box("met2", lgmid_end, 5.35, rflg1_x + 0.16, 5.85)
     pen.via(rflg1_x, 5.6, "met1", "met2")
 
     # Feedback node from both feedback resistors
@@ -446,12 +459,15 @@ def draw_vcf_tia(layout):
     gain_n = driver_n["bars"]["gain_hi"]
     gain_p = driver_p["bars"]["gain_hi"]
     pen.via(gain_n[1] - 0.165, gain_n[2], "li", "met2")
-    pen.via(gain_p[0] + 0.165, gain_p[2], "li", "met2")
+    # Driver_p's vdd strip runs up past its gate bar, so the bar leaves sideways.
+    gain_p_x = driver_p["left"] - 0.5
+    pen.box("li", gain_p_x - 0.085, gain_p[2] - 0.085, gain_p[1], gain_p[2] + 0.085)
+    pen.via(gain_p_x, gain_p[2], "li", "met2")
     gain_y = 11.5
     pen.box("met2", gain_n[1] - 0.325, gain_n[2], gain_n[1] - 0.005, gain_y + 0.16)
-    pen.box("met2", gain_p[0] + 0.005, gain_p[2], gain_p[0] + 0.325, gain_y + 0.16)
-    pen.box("met2", gain_n[1] - 0.325, gain_y - 0.16, gain_p[0] + 0.325, gain_y + 0.16)
-    gain_x = snap((gain_n[1] + gain_p[0]) / 2 + 1.5)
+    pen.box("met2", gain_p_x - 0.16, gain_p[2], gain_p_x + 0.16, gain_y + 0.16)
+    pen.box("met2", gain_n[1] - 0.325, gain_y - 0.16, gain_p_x + 0.16, gain_y + 0.16)
+    gain_x = snap((gain_n[1] + gain_p_x) / 2 + 1.5)
     pen.via(gain_x, gain_y, "met2", "met3")
     pen.box("met3", gain_x - 0.25, gain_y, gain_x + 0.25, top_edge)
     ports["gain_hi"] = ("met3", (gain_x - 0.25, top_edge - 0.5, gain_x + 0.25, top_edge))
@@ -463,15 +479,189 @@ def draw_vcf_tia(layout):
     return cell, ports
 
 
+# Converter
+# Rb and Rs are rows of straight 0.69 um segments joined in met1 at alternate ends. Rs runs
+# from inn up to inp, then Rb from inp up to vcm, right-aligned above the three MIM plates.
+SEGMENT_WIDTH = 0.69
+SEGMENT_PITCH = 1.0
+RB_SEGMENTS = 20
+RB_LENGTH = 52.0
+RS_SEGMENTS = 10
+RS_LENGTH = 52.0
+MIM_SIZE = 22.0
+
+
+def mim_plate(pen, left, bottom):
+    # capm with its via3 field and met4 top plate
+    right = left + MIM_SIZE
+    top = bottom + MIM_SIZE
+    pen.box("capm", left, bottom, right, top)
+    pen.box("met4", left + 0.195, bottom + 0.195, right - 0.195, top - 0.195)
+    pen.cuts("via3", left + 0.3, bottom + 0.3, right - 0.3, top - 0.3)
+
+
+def draw_s2d_lpf(layout):
+    cell = layout.create_cell("s2d_lpf")
+    pen = Pen(layout, cell)
+    side = Transposed(layout, cell)
+    width = 73.0
+    bank_right = 58.16
+    bank_bottom = 27.0
+    plate_bottom = 2.2
+    cc_lefts = (4.0, 27.2)
+    cs_left = 50.8
+    tia_y = 13.3
+
+    def row_bottom(row):
+        return bank_bottom + row * SEGMENT_PITCH
+
+    count = RS_SEGMENTS + RB_SEGMENTS
+    height = row_bottom(count - 1) + SEGMENT_WIDTH + 0.31
+
+    # Substrate taps on vss along the bottom and left edges
+    tap_strip(pen, 0.125, 0.125, width - 0.125, 0.655, "p")
+    tap_strip(pen, 0.125, 0.125, 0.655, height - 0.125, "p", trim=(0.6, 0.0))
+    pen.box("met1", 0.0, 0.125, width, 0.655)
+
+    # Resistor bank, drawn on its side
+    lengths = [RS_LENGTH] * RS_SEGMENTS + [RB_LENGTH] * RB_SEGMENTS
+    lefts = []
+    for row, length in enumerate(lengths):
+        left = bank_right - length - 2 * RES_HEAD
+        resistor(side, row_bottom(row), left, SEGMENT_WIDTH, length, implants=False)
+        lefts.append(left)
+
+    # Cover each group with its implants, grown to meet the other group at mid-gap
+    half_gap = (SEGMENT_PITCH - SEGMENT_WIDTH) / 2
+    for first, group in ((0, RS_SEGMENTS), (RS_SEGMENTS, RB_SEGMENTS)):
+        last = first + group - 1
+        left = min(lefts[first:first + group])
+        for layer, end, edge in (("rpm", 0.2, 0.29), ("psdm", 0.11, 0.11), ("npc", 0.095, 0.095)):
+            below = edge if first == 0 else max(edge, half_gap)
+            above = edge if last == count - 1 else max(edge, half_gap)
+            pen.box(layer, left - end, row_bottom(first) - below,
+                    bank_right + end, row_bottom(last) + SEGMENT_WIDTH + above)
+
+    # Join the segments, even rows to the next on the left, odd rows on the right
+    for row in range(count - 1):
+        bottom = row_bottom(row) + 0.05
+        top = row_bottom(row + 1) + SEGMENT_WIDTH - 0.05
+        if row % 2 == 0:
+            left = lefts[row]
+            if lefts[row + 1] != left:
+                raise ValueError(f"rows {row} and {row + 1} differ in length")
+            pen.box("met1", left + 0.03, bottom, left + RES_HEAD + 0.055, top)
+        else:
+            pen.box("met1", bank_right - RES_HEAD - 0.055, bottom, bank_right - 0.03, top)
+
+    # Bring inn, inp and vcm out on met2 at the right edge
+    ports = {}
+    for name, row in (("inn", 0), ("inp", RS_SEGMENTS - 1), ("vcm", count - 1)):
+        bottom = row_bottom(row)
+        middle = bottom + SEGMENT_WIDTH / 2
+        pen.box("met1", bank_right - 1.0, bottom + 0.05, bank_right + 0.8, bottom + SEGMENT_WIDTH - 0.05)
+        pen.box("via1", bank_right + 0.5, middle - 0.075, bank_right + 0.65, middle + 0.075)
+        pen.box("met2", bank_right + 0.4, bottom, width, bottom + SEGMENT_WIDTH)
+        ports[name] = ("met2", (width - 0.8, bottom, width, bottom + SEGMENT_WIDTH))
+
+    # Plates, Cc's two on one met3 bottom plate and Cs on its own
+    for left in cc_lefts + (cs_left,):
+        mim_plate(pen, left, plate_bottom)
+    plate_top = plate_bottom + MIM_SIZE
+    pen.box("met3", cc_lefts[0] - 0.2, plate_bottom - 0.2, cc_lefts[1] + MIM_SIZE + 0.2, plate_top + 0.2)
+    pen.box("met4", cc_lefts[0] + 0.195, plate_bottom + 0.195, cc_lefts[1] + MIM_SIZE - 0.195, plate_top - 0.195)
+    pen.box("met3", cs_left - 0.2, 0.9, cs_left + MIM_SIZE + 0.2, plate_top + 0.2)
+
+    # Join tia to the Cc top plate at the left edge
+    pen.box("met2", 0.0, tia_y - 0.3, 1.7, tia_y + 0.3)
+    pen.via(1.8, tia_y, "met2", "met4")
+    pen.box("met4", 1.2, tia_y - 0.45, cc_lefts[0] + 0.3, tia_y + 0.45)
+    ports["tia"] = ("met2", (0.0, tia_y - 0.3, 0.8, tia_y + 0.3))
+
+    # Run inp from the Cc bottom plate over Cs up to the Rs and Rb junction
+    # The met3 run stays 1.4 um above the Cs capm, because capm.11 wants 1.34 um to unrelated met3.
+    riser_x = 64.0
+    riser_top = row_bottom(RS_SEGMENTS - 1) + SEGMENT_WIDTH
+    run_bottom = plate_top + 1.4
+    cc_right = cc_lefts[1] + MIM_SIZE
+    pen.box("met3", cc_right - 2.2, plate_top, cc_right + 0.2, run_bottom + 0.6)
+    pen.box("met3", cc_right - 2.2, run_bottom, riser_x + 0.6, run_bottom + 0.6)
+    pen.box("met3", riser_x, run_bottom, riser_x + 0.6, riser_top)
+    middle = row_bottom(RS_SEGMENTS - 1) + SEGMENT_WIDTH / 2
+    pen.box("via2", riser_x + 0.2, middle - 0.1, riser_x + 0.4, middle + 0.1)
+
+    # Join inn to the Cs top plate beside the bank
+    inn_x = 59.8
+    middle = row_bottom(0) + SEGMENT_WIDTH / 2
+    pen.via(inn_x, middle, "met2", "met4")
+    pen.box("met4", inn_x - 0.6, plate_top - 0.3, inn_x + 0.7, middle + 0.45)
+
+    # Tie the Cs bottom plate down to the vss strip
+    pen.box("met2", cs_left, 0.2, cs_left + MIM_SIZE, 1.45)
+    x = cs_left + 0.5
+    while x + 0.5 < cs_left + MIM_SIZE:
+        pen.box("via2", x, 1.1, x + 0.2, 1.3)
+        pen.box("via1", x + 0.025, 0.315, x + 0.175, 0.465)
+        x += 1.0
+    ports["vss"] = ("met1", (0.0, 0.125, width, 0.655))
+    pen.box("boundary", 0.0, 0.0, width, height)
+    return cell, ports
+
+
+# Receiver core
+def draw_rx_core(layout):
+    tia, tia_ports = draw_vcf_tia(layout)
+    converter, converter_ports = draw_s2d_lpf(layout)
+    cell = layout.create_cell("rx_core")
+    pen = Pen(layout, cell)
+
+    # Abut the converter on the input stage's right edge, vss rails in line
+    shift = tia.dbbox().right
+    cell.insert(db.DCellInstArray(tia.cell_index(), db.DTrans(0.0, 0.0)))
+    cell.insert(db.DCellInstArray(converter.cell_index(), db.DTrans(shift, 0.0)))
+
+    # Close the gap between the two vss taps
+    pen.box("tap", shift - 0.3, 0.2, shift + 0.3, 0.61)
+    pen.box("psdm", shift - 0.425, 0.075, shift + 0.425, 0.735)
+    pen.box("met1", shift - 0.3, 0.0, shift + 0.3, 0.8)
+
+    # Join tia to the converter
+    metal, (x1, y1, x2, y2) = tia_ports["tia"]
+    tia_y = (y1 + y2) / 2
+    _, (cx1, cy1, cx2, cy2) = converter_ports["tia"]
+    join_y = (cy1 + cy2) / 2
+    join_x = shift + 0.4
+    pen.box("met3", x2 - 0.5, tia_y - 0.25, join_x + 0.25, tia_y + 0.25)
+    pen.box("met3", join_x - 0.25, tia_y - 0.25, join_x + 0.25, join_y)
+    pen.via(join_x, join_y, "met2", "met3")
+
+    # Label the ports in the top cell
+    ports = dict(tia_ports)
+    for name in ("inp", "inn", "vcm"):
+        metal, (x1, y1, x2, y2) = converter_ports[name]
+        ports[name] = (metal, (x1 + shift, y1, x2 + shift, y2))
+    for name, (metal, box) in ports.items():
+        pen.port(metal, name, *box)
+    bounds = cell.dbbox()
+    pen.box("boundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
+    return cell
+
+
 # Top level
 def main():
     target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/rx_core.gds"
     layout = db.Layout()
     layout.dbu = 0.001
-    tia, ports = draw_vcf_tia(layout)
-    pen = Pen(layout, tia)
-    for name, (metal, box) in ports.items():
-        pen.port(metal, name, *box)
+    name = os.path.splitext(os.path.basename(target))[0]
+    if name == "rx_core":
+        draw_rx_core(layout)
+    else:
+        # Draw one block alone, labelled, for a trial of its own
+        draw = {"vcf_tia": draw_vcf_tia, "s2d_lpf": draw_s2d_lpf}[name]
+        cell, ports = draw(layout)
+        pen = Pen(layout, cell)
+        for port, (metal, box) in ports.items():
+            pen.port(metal, port, *box)
     os.makedirs(os.path.dirname(target), exist_ok=True)
     layout.write(target)
     print(f"wrote {target}")
