@@ -3,8 +3,9 @@
 CONFIG := signoff/rx_channel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup main test signoff pending switch-load layout-png clean
+.PHONY: all setup main test layout signoff pending switch-load layout-png clean
 
 all: main
 
@@ -19,7 +20,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Run the channel's pulse and AC responses at typical
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) pulse_hg --corner tt
 	signoff sim $(CONFIG) ac --corner tt
 
@@ -27,8 +28,14 @@ main: setup
 test: setup
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
+# Draw the receiver core into build/gds
+layout:
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "$(LAYOUT_PYTHON) has no klayout module; set PYTHON_EXE"; exit 1; }
+	$(LAYOUT_PYTHON) layout/rx_core.py build/gds/rx_core.gds
+
 # Run the whole sign-off and print what stays open
-signoff: setup
+signoff: setup layout
+	signoff run signoff/rx_core.toml
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
@@ -44,6 +51,5 @@ switch-load: setup
 	scripts/switch_load.sh
 
 # Draw the core's layout picture for the documents
-layout-png:
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it names the Python that has the klayout module"; exit 1; }
-	$(PYTHON_EXE) scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
