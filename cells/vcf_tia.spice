@@ -18,7 +18,7 @@ xrg iin gate3 vss sky130_fd_pr__res_high_po w=1 l=0.75
 
 * feedforward current source, 600 uA from vbp
 xmp4 tia vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8
-+ ad=9.9 as=12.15 pd=62.64 ps=74.28
++ ad=8.7 as=10.875 pd=62.32 ps=77.9
 
 * feedback resistor, 2.5 kOhm
 * 2 um wide for a tighter value

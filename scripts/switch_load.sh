@@ -4,11 +4,12 @@ set -euo pipefail
 root=$(pwd)
 copy=build/switch_load
 
-# bandwidth of one configuration
-# The variant misses its low-gain rows, so signoff's exit status is not used here.
+# bandwidth of one configuration, on the schematic
+# The variant misses its low-gain rows, so signoff's exit status is not used here. Both runs
+# take the schematic, because the drawn core has no variant without its switch.
 bandwidth() {
     local report
-    report=$(signoff sim signoff/rx_channel.toml ac --corner tt || true)
+    report=$(signoff sim signoff/rx_channel.toml ac --corner tt --schematic || true)
     sed -n 's/.*bw_hg_mhz=\([0-9.eE+-]*\).*/\1/p' <<< "$report"
 }
 
