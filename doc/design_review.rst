@@ -1,7 +1,7 @@
 Design review of the channel plan
 =================================
 
-The plan was reviewed before design by hand calculation, with no simulation, and then fixed. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Status gives the figure now, from the transistor schematic with estimated wire loads. Unless a row names another run, the figures come from ``signoff run signoff/rx_channel.toml`` over the five locked corners.
+The plan was reviewed before design by hand calculation, with no simulation, and then fixed. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Status gives the figure now, with the drawn core's extraction in place of its schematic. Unless a row names another run, the figures come from ``signoff run signoff/rx_channel.toml`` over the five locked corners, and the gain stage, followers and bias are simulated from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - serious
      - Cc couples tia to inp, and Rb biases both pair inputs from vcm, the Vgs of a replica at the pair's density plus an IR drop, so the trip point no longer sets the tail.
      - idle at every corner (tail_v, tia_v, vcm_v); mismatch at ss_cold and ss_hot.
-     - Met. tail_v is 0.32 V at ss_cold and 0.38 V at tt; tia_v is 0.88 V and vcm_v 1.08 V at ss_cold. Mismatch keeps 30 of 30 samples at both slow corners.
+     - Met on the extracted core. tail_v is 0.32 V at ss_cold and 0.38 V at tt, and tia_v is 0.88 V and vcm_v 1.08 V at ss_cold. Mismatch keeps 30 of 30 samples at both slow corners.
    * - DR-2
      - Low gain taken as Rf alone. With Rf_eff near 100 ohm, Tz = (1 - gm Rf)/(gm + 1/Rout) changes sign between corners, and the 500 uA pulse starts with the wrong sign.
      - serious
      - Low gain is budgeted with the full expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted in low gain.
      - ac at every corner (tz_lg_dbohm, gain_step_db, peaking_lg_db); pulse_lg at every corner.
-     - Met. tz_lg_dbohm is 42.6 to 47.9, gain_step_db 28.3 or more, peaking_lg_db 0.014 or less, and the pulse peak error -12.2 % at ss_cold and within 4.2 % elsewhere. A design-time operating-point run on the schematic, not kept in the project, gave (gm1 + gm2) Rf_eff of 2.3 at ss_cold and 2.6 at ss_hot.
+     - Met on the extracted core. tz_lg_dbohm is 42.7 to 48.0, gain_step_db 28.3 or more, peaking_lg_db 0.05 or less, and the pulse peak error -12.3 % at ss_cold and within 4.1 % elsewhere. A design-time operating-point run on the schematic, not kept in the project, gave (gm1 + gm2) Rf_eff of 2.3 at ss_cold and 2.6 at ss_hot.
    * - DR-3
      - A mid-rail switch with its body at vss has kilohms of Ron at ss_cold, and one sized for 10 ohm puts 0.2 to 0.5 pF on in and tia.
      - serious
      - One nfet_01v8_lvt in an isolated p-well over deep n-well. Its well is tied to its source while closed and to vss while open, and its Ron counts in Rf_eff.
      - ac and loop in both gains at every corner; ``make switch-load``; pulse_lg at ss_cold and ff_hot.
-     - Met. ``make switch-load`` reads 603.6 MHz with the switch and 620.9 MHz without it at tt, 2.8 % lost. Phase margin is 55.4 deg or more in high gain and 68.7 deg or more in low gain. pulse_lg reads -12.2 % at ss_cold and -0.01 % at ff_hot.
+     - Partly met. On the extracted core, phase margin is 72.4 deg or more in high gain and 71.6 deg or more in low gain, and pulse_lg reads -12.3 % at ss_cold and 0.41 % at ff_hot. ``make switch-load`` can compare only schematics, because the drawn core has no variant without its switch. On the schematic without wire loads it reads 591.9 MHz with the switch and 561.0 MHz without it at tt, so the switch raises the bandwidth by 5.5 %, outside the 5 % band. The target records this as a miss.
    * - DR-4
      - inoise_total divides by Tz(f) at each frequency and reads 207 nA at tt against about 102 nA by the specification's definition.
      - serious
@@ -42,16 +42,16 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - minor
      - Rf of 2.5 kOhm, with the gain stage raised to 3.2 at tt.
      - ac at ff_cold and ff_hot.
-     - Met. tz_hg_dbohm is 73.3 at ff_cold and 72.3 at ff_hot.
+     - Met on the extracted core. tz_hg_dbohm is 73.4 at ff_cold and 72.4 at ff_hot.
    * - DR-6
      - Rg, Mp4's channel noise and Mp1's 0.2 pF were left out of the noise and capacitance budgets, so the total is 110 to 125 nA, not 100.
      - minor
      - Noise and input capacitance are budgeted part by part.
      - Per-device .noise breakdown at tt and ss_hot, each line within 20 % of its budget.
-     - Open. The breakdown has not been run. The total is 155 nA at tt and 190 nA at ff_hot, above the plan's 125 nA budget and under the 250 nA limit.
+     - Open. The breakdown has not been run. With the extracted core the total is 142 nA at tt and 182 nA at ff_hot, above the plan's 125 nA budget and under the 250 nA limit.
    * - DR-7
      - A weak-inversion pair compresses by 10 % at 13 uA in high gain at ss_cold, which would cut the dynamic range to about 3,100.
      - minor
      - The pair runs at W/L of 20, with gm/Id near 10 at ss_cold.
      - pulse_hg at 50 uA at ss_cold; the model's dynamic range.
-     - Partly run. ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=X`` gives 7.57 mV/uA at 2 uA and 7.01 mV/uA at 50 uA, 7.4 % of compression. The model is not built.
+     - Partly run. On the extracted core ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=2u,50u`` gives 7.39 mV/uA at 2 uA and 6.89 mV/uA at 50 uA, 6.8 % of compression (7.4 % on the schematic with its former wire loads). The model is not built, so the dynamic range is not measured.
