@@ -3,7 +3,8 @@
 CONFIG := signoff/rx_channel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+# first Python with the klayout module; make layout installs one into the venv if none has it
+KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
 .PHONY: all setup main test layout signoff pending switch-load layout-png clean
 
@@ -29,9 +30,11 @@ test: setup
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 # Draw the receiver core into build/gds
-layout:
-	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "$(LAYOUT_PYTHON) has no klayout module; set PYTHON_EXE"; exit 1; }
-	$(LAYOUT_PYTHON) layout/rx_core.py build/gds/rx_core.gds
+layout: $(VENV)/.done
+	@python="$(KLAYOUT_PYTHON)"; \
+	if [ -z "$$python" ]; then echo "installing klayout into $(VENV)"; $(VENV)/bin/pip install -q klayout && python=$(PYTHON); fi; \
+	echo "$$python layout/rx_core.py build/gds/rx_core.gds"; \
+	$$python layout/rx_core.py build/gds/rx_core.gds
 
 # Run the whole sign-off and print what stays open
 signoff: setup layout
@@ -52,4 +55,5 @@ switch-load: setup
 
 # Draw the core's layout picture for the documents
 layout-png: layout
-	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
+	@python="$(KLAYOUT_PYTHON)"; python=$${python:-$(PYTHON)}; \
+	$$python scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png

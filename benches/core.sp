@@ -10,11 +10,9 @@ vgain gainsrc 0 {vdd}
 xcore iin tia tia inp inn gain_hi vbp vcm vdd 0 rx_core
 xgain inp inn midp midn gain_hi vbn vdd 0 gain_stage
 xbias vbn vbp vcm vdd 0 beta_bias
-rmidp vdd midp 1meg
-rmidn vdd midn 1meg
 
 .control
-save xcore.inp xcore.inn inp inn
+save inp inn
 
 * converter pole, inn over inp
 ac dec 50 1e3 1e8

@@ -16,7 +16,7 @@ LAYERS = {
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# cut size and spacing, then each metal's enclosure of a cut and least pad side
+# Cut size and spacing
 CUTS = {
     "licon": (0.17, 0.17),
     "mcon": (0.17, 0.19),
@@ -25,6 +25,7 @@ CUTS = {
     "via3": (0.20, 0.20),
 }
 STEPS = [("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+# Enclosure of each cut by the metals either side, and their least pad side
 ENCLOSURE = {("li", "mcon"): 0.0, ("met1", "mcon"): 0.06, ("met1", "via1"): 0.085, ("met2", "via1"): 0.085,
              ("met2", "via2"): 0.085, ("met3", "via2"): 0.085, ("met3", "via3"): 0.09, ("met4", "via3"): 0.065}
 PAD = {("li", "mcon"): 0.17, ("met1", "mcon"): 0.29, ("met1", "via1"): 0.32, ("met2", "via1"): 0.32,
@@ -292,8 +293,9 @@ def draw_vcf_tia(layout):
     rg = resistor(pen, rflg2["right"] + 0.84 + 0.2, 1.3, 1.0, 0.75)
 
     # Rows of the inverter, feedforward device and current source
-    # Mn3 sits between the halves of Mn2 (A A B B A A), and Mp1 between the halves of Mp4
-    # (B B B B A x8 B B B B), so each pair shares one centroid.
+    # Common centroid: Mn3 sits between the halves of Mn2 (D A A B B A A D), and Mp1 between the
+    # halves of Mp4 (D B B B B A x8 B B B B D), so a gradient along a row moves neither current
+    # ratio to first order. D is a dummy tied to its rail.
     nmos = mos_row(pen, rg["right"] + 1.3, 2.0, 5.0, 0.15,
                    ["dummy", "iin", "iin", "gate3", "gate3", "iin", "iin", "dummy"],
                    ["vss", "vss", "tia", "vss", "tia", "vss", "tia", "vss", "vss"],
