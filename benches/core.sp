@@ -7,8 +7,9 @@ ipd pd 0 dc 0 ac 1
 vgain gainsrc 0 {vdd}
 
 * core with fb closed on tia, loaded by the gain stage and biased as in the channel
+* The gain stage drives the fixture's comparator loads, which stand in for the followers.
 xcore iin tia tia inp inn gain_hi vbp vcm vdd 0 rx_core
-xgain inp inn midp midn gain_hi vbn vdd 0 gain_stage
+xgain inp inn outp outn gain_hi vbn vdd 0 gain_stage
 xbias vbn vbp vcm vdd 0 beta_bias
 
 .control
