@@ -17,6 +17,7 @@ xmn3 tia gate3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 xrg iin gate3 vss sky130_fd_pr__res_high_po w=1 l=0.75
 
 * feedforward current source, 600 uA from vbp
+* eight 7.5 um fingers, drawn four either side of Mp1 for a common centroid
 xmp4 tia vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8
 + ad=8.7 as=10.875 pd=62.32 ps=77.9
 

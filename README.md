@@ -13,7 +13,7 @@ This IP is one receiver channel of a 16-channel analog front end for an automoti
 | block | file | function |
 |---|---|---|
 | vcf_tia | cells/vcf_tia.spice | inverter Mp1/Mn2 closed by Rf (2.5 kOhm), feedforward device Mn3 behind Rg, current source Mp4, low-gain switch in an isolated p-well |
-| s2d_lpf | cells/s2d_lpf.spice | Cc (two 22 um MIM plates) couples tia to inp, Rb (20 segments) biases inp from vcm, Rs (10 segments) and Cs low-pass inp to inn near 0.5 MHz |
+| s2d_lpf | cells/s2d_lpf.spice | Cc (two 22 um MIM plates) couples tia to inp, Rb (20 segments) biases inp from vcm, Rs (10 segments) and Cs low-pass inp to inn, 0.56 MHz at tt |
 | rx_core | cells/rx_core.spice, layout/rx_core.py | vcf_tia and s2d_lpf, the drawn block |
 | gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair, gain 3.2 in high gain and 1.4 in low gain at tt |
 | sf_driver | cells/sf_driver.spice | NMOS source followers into the comparator's 100 fF per side |
@@ -87,7 +87,7 @@ make main    # installs what is missing, draws the core, then simulates the chan
 make test    # installs what is missing, then runs the project's tests
 ```
 
-`make layout` runs layout/rx_core.py with $PYTHON_EXE, the Python that has the klayout module (python3 if it is unset). `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
+`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
 
 ## Benches
 
