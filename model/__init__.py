@@ -1,0 +1,1 @@
+# Receiver channel model
