@@ -1,12 +1,16 @@
 # Receiver channel
 
 CONFIG := signoff/rx_channel.toml
+CHARACTERISATION := benches/characterisation.toml
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RESULTS := build/characterisation
+NOISE_RUNS := build/signoff/rx_channel_char.sim.noise_breakdown/spec/noise_breakdown
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # first Python with the klayout module; make layout installs one into the venv if none has it
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
-.PHONY: all setup main test layout signoff pending switch-load layout-png clean
+.PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown
 
 all: main
 
@@ -57,3 +61,37 @@ switch-load: setup
 layout-png: layout
 	@python="$(KLAYOUT_PYTHON)"; python=$${python:-$(PYTHON)}; \
 	$$python scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
+
+# Simulate one characterisation bench and tabulate its figures
+# $(1) bench, $(2) corners, $(3) signoff sim options, $(4) figures. Each corner runs in its own
+# signoff sim, because one call with several corners simulates them all at once.
+define characterise
+@mkdir -p $(RESULTS)
+@rm -f $(RESULTS)/$(1).txt $(RESULTS)/$(1).failed
+@for corner in $(2); do \
+    echo "signoff sim $(CHARACTERISATION) $(1) --corner $$corner $(3)"; \
+    { signoff sim $(CHARACTERISATION) $(1) --corner $$corner $(3) || touch $(RESULTS)/$(1).failed; } | tee -a $(RESULTS)/$(1).txt; \
+done
+@$(PYTHON) scripts/bench_table.py $(RESULTS)/$(1).txt $(1) $(4) --corners "$(2)"
+@test ! -e $(RESULTS)/$(1).failed
+endef
+
+# Measure supply rejection at every corner
+psrr: setup layout
+	$(call characterise,psrr,$(CORNERS),,psrr_in_1mhz_ua_per_v psrr_in_10mhz_ua_per_v psrr_in_100mhz_ua_per_v psrr_in_worst_ua_per_v psrr_worst_mhz in_rms_na ripple_equal_noise_mv)
+
+# Measure recovery from a 1 mA pulse at every corner
+overload: setup layout
+	$(call characterise,overload,$(CORNERS),,band_mv recovery_ns peak_mv undershoot_mv tia_excursion_mv)
+
+# Group the schematic's noise into the budget lines at tt and ss_hot
+# Each run empties the bench's folder, so every corner is grouped right after its run.
+noise-breakdown: setup
+	$(call characterise,input_noise,tt ss_hot,--schematic,in_rms_na)
+	@for corner in tt ss_hot; do \
+	    echo "signoff sim $(CHARACTERISATION) noise_breakdown --corner $$corner --schematic"; \
+	    signoff sim $(CHARACTERISATION) noise_breakdown --corner $$corner --schematic || exit 1; \
+	    reference=$$(sed -n "s/^input_noise $$corner: .*in_rms_na=\([^,]*\).*/\1/p" $(RESULTS)/input_noise.txt); \
+	    $(PYTHON) scripts/noise_breakdown.py $(NOISE_RUNS)/$$corner/contributions.txt \
+	        --title "$$corner, schematic" --noise-bench "$$reference" --devices 5 || exit 1; \
+	done

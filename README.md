@@ -87,7 +87,7 @@ make main    # installs what is missing, draws the core, then simulates the chan
 make test    # installs what is missing, then runs the project's tests
 ```
 
-`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
+`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` measures the supply rejection, referred to the input, at every corner on the extracted core. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. These three run the benches of benches/characterisation.toml one corner at a time, outside the sign-off, and doc/design_notes.md keeps their results. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
 
 ## Benches
 
@@ -104,6 +104,9 @@ Each bench is a plain ngspice deck in benches/. It drives iin from a photodiode 
 | startup | iref_ratio, settle_us |
 | mismatch | ok, tz_dbohm, offset_mv |
 | core | s2d_pole_mhz of rx_core alone, loaded by gain_stage and biased by beta_bias (signoff/rx_core.toml) |
+| psrr | input-referred supply rejection at 1, 10 and 100 MHz and its worst value, and the ripple that equals the rms input noise (characterisation) |
+| overload | recovery_ns into 5 mV of the idle level after a 1 mA pulse, with the output peak and the tia excursion (characterisation) |
+| noise_breakdown | each device's integrated output noise, written to contributions.txt for scripts/noise_breakdown.py (characterisation) |
 
 Note that ngspice 45 reports onoise_total as an rms voltage, and as a power only when sqrnoise is set. The noise measurement handles both, so the figure is always the square root of the integrated output noise power over the transimpedance.
 

@@ -83,3 +83,59 @@ Every row met on the schematic stayed met with the extracted core in place (`sig
 ## Switch loading on the schematic
 
 `make switch-load` compares the high-gain bandwidth with and without the low-gain switch. The drawn core has no variant without its switch, so both runs now take the schematic. Without the estimated wire loads the switch raises the bandwidth instead of lowering it: 591.9 MHz with it against 561.0 MHz without it at tt, a change of 5.5 %. The target fails its 5 % band on the side of a gain. A likely cause is that the switch's junctions add capacitance at iin (through the 100 ohm part of Rf_lg) and at tia, which raises the input stage's Q enough to offset the roll-off of the later poles, but no run has confirmed it. The band is left as it is, and the result stands as a recorded miss.
+
+## Characterisation
+
+The benches in benches/characterisation.toml measure what the specification has no row for, and no sign-off runs them. Each has a make target that calls `signoff sim benches/characterisation.toml BENCH --corner CORNER` once for every corner, one after another, prints a table from build/characterisation/BENCH.txt and fails if any corner printed no figure. A single `signoff sim` call with several corners simulates them at the same time, which is why the targets call it once per corner. Every figure below comes from the make target that its section names, which runs the signoff sim command given there at each corner.
+
+### Supply rejection
+
+`make psrr` runs `signoff sim benches/characterisation.toml psrr --corner CORNER` at all five corners, on the extracted core. The deck holds high gain with no light and runs two AC sweeps from 1 to 100 MHz, one with 1 V on vdd and one from the photocurrent source. The differential output of the first over the transimpedance of the second gives the input-referred current per volt of ripple. The same deck integrates the output noise from 1 MHz to 1 GHz as the noise bench does. The last column is the amplitude of a sine on vdd whose input-referred amplitude at the worst frequency equals the rms input noise.
+
+| corner | 1 MHz (uA/V) | 10 MHz (uA/V) | 100 MHz (uA/V) | worst (uA/V) | at | rms input noise | ripple equal to the noise |
+|---|---|---|---|---|---|---|---|
+| tt | 125.1 | 123.4 | 153.4 | 153.4 | 100 MHz | 141.9 nA | 0.93 mV |
+| ss_cold | 87.1 | 85.6 | 110.7 | 110.7 | 100 MHz | 114.2 nA | 1.03 mV |
+| ss_hot | 89.5 | 89.2 | 114.5 | 114.5 | 100 MHz | 134.6 nA | 1.18 mV |
+| ff_cold | 170.2 | 167.4 | 200.1 | 200.1 | 100 MHz | 144.4 nA | 0.72 mV |
+| ff_hot | 167.1 | 164.7 | 202.1 | 202.1 | 100 MHz | 182.5 nA | 0.90 mV |
+
+The rejection is nearly flat up to 10 MHz and worsens toward 100 MHz, so the worst value sits at the top of the band at every corner. Less than 0.72 mV of ripple amplitude on vdd anywhere from 1 to 100 MHz keeps the supply's contribution under the rms input noise at every corner. The channel therefore needs a well decoupled supply.
+
+### Overload recovery
+
+`make overload` runs `signoff sim benches/characterisation.toml overload --corner CORNER` at all five corners, on the extracted core. The photocurrent is a 1 mA pulse, 4 ns at half height with 0.5 ns edges, in high gain. Recovery is timed from the middle of the falling edge (9.25 ns) to the last entry of outp - outn into a band of 5 mV around its idle level, and the run lasts 4 us. If the output is outside the band at the end of the run, the deck prints an error in place of recovery_ns. Peak and undershoot are read against the idle level, and the tia excursion is its largest distance from its own idle level.
+
+| corner | recovery | output peak | output undershoot | tia excursion |
+|---|---|---|---|---|
+| tt | 472 ns | 742 mV | 196 mV | 825 mV |
+| ss_cold | 543 ns | 585 mV | 328 mV | 699 mV |
+| ss_hot | 513 ns | 609 mV | 187 mV | 676 mV |
+| ff_cold | 403 ns | 655 mV | 118 mV | 998 mV |
+| ff_hot | 394 ns | 843 mV | 99 mV | 940 mV |
+
+A copy of the tt run deck with extra measurements, not kept, shows how the output recovers. tia rises from 0.93 V to 1.76 V during the pulse, and the output reaches its lowest point at 12.8 ns, so the input stage itself recovers within a few nanoseconds. The rest is a slow tail. The output is 14.5 mV below its idle level at 0.3 us and 4.5 mV below it at 0.5 us, and stays within 0.33 mV of it from 1 us to the end of the run. The tail's time scale is that of the converter (its 0.56 MHz low-pass and the 160 kHz high-pass of Cc and Rb), but no run has separated the cause.
+
+### Noise breakdown
+
+`make noise-breakdown` runs, at tt and at ss_hot, `signoff sim benches/characterisation.toml input_noise --corner CORNER --schematic` (the noise bench under another name) and `signoff sim benches/characterisation.toml noise_breakdown --corner CORNER --schematic`, and then scripts/noise_breakdown.py on the second run's contributions.txt. The breakdown takes the schematic, because the extraction renumbers the core's devices.
+
+The noise_breakdown deck runs the noise bench's analysis with a summary count of one (`noise v(outp,outn) ipd dec 50 1e6 1e9 1`). With that count, ngspice 45 adds every device's integrated output noise to the integrated noise plot, in V rms unless sqrnoise is set. A MOS device appears as onoise_total.m.PATH and a resistor as onoise_total_r.PATH (each sky130 resistor as a body and a head), and the parts of a device (id, 1overf, thermal and others) follow its name. Without the count the plot holds onoise_total alone. The deck writes the plot with `print all` into contributions.txt in its run folder, and the script adds the devices' powers line by line and divides the square root of each sum by the 20 MHz transimpedance. The script fails if its lines do not add up to ngspice's own total within 0.5 %.
+
+| line | tt (nA rms) | ss_hot (nA rms) | budget (nA rms) | within 20 % |
+|---|---|---|---|---|
+| Rf | 65.4 | 62.6 | 55 | yes at both (+19 %, +14 %) |
+| Mp1, Mn2, Mn3, Mp4 | 78.3 | 82.9 | 55 | no at both (+42 %, +51 %) |
+| Rg | 37.5 | 37.9 | 40 | yes at both |
+| gain stage | 94.0 | 86.7 | 80 | yes at both (+17 %, +8 %) |
+| followers | 27.5 | 24.7 | 20 | no at both (+37 %, +24 %) |
+| Rb and Rs | 25.4 | 20.2 | 25 | yes at both (+2 %, -19 %) |
+| bias | 11.8 | 8.2 | none | |
+| low-gain switch and Rf_lg | 16.4 | 18.3 | none | |
+| fixture (20 ohm, gain pin) | 18.9 | 16.9 | none | |
+| total, root-sum-square | 151.0 | 146.5 | 125 | |
+| noise bench in_rms_na | 151.0 | 146.5 | | |
+
+The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 57.3 nA at tt, Mn3 40.5 nA, Mp1 25.6 nA and Mp4 23.5 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 62.7 and 60.8 nA and the loads 23.8 and 23.7 nA. Three lines that the plan did not budget add 27.7 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
+
+The deck prints in_rms_na and the transimpedance as figures. The device list stays in the run folder, because device names are not figures, and `make noise-breakdown` prints every device of 5 nA or more under its line.
