@@ -42,6 +42,8 @@ def read_table(path, vectors):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path.name} was not written")
+    if not path.read_text().strip():
+        raise SimulationError(f"{path.name} is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
