@@ -84,6 +84,15 @@ Every row met on the schematic stayed met with the extracted core in place (`sig
 
 `make switch-load` compares the high-gain bandwidth with and without the low-gain switch. The drawn core has no variant without its switch, so both runs now take the schematic. Without the estimated wire loads the switch raises the bandwidth instead of lowering it: 591.9 MHz with it against 561.0 MHz without it at tt, a change of 5.5 %. The target fails its 5 % band on the side of a gain. A likely cause is that the switch's junctions add capacitance at iin (through the 100 ohm part of Rf_lg) and at tia, which raises the input stage's Q enough to offset the roll-off of the later poles, but no run has confirmed it. The band is left as it is, and the result stands as a recorded miss.
 
+## Model
+
+The model in model/ takes every parameter from block runs at the corner (`signoff run signoff/rx_channel.toml`, bench model). It reads the mid-band transimpedance of the transistor channel within 0.009 dB at every corner. Four failures were met on the way.
+
+- **Block runs without the kit's compatibility mode.** The first block decks ran ngspice with no start-up file, so the kit's hsa mode was off, and the channel deck read 74.71 dBOhm at tt against the ac bench's 75.00 dBOhm. The command now leaves ngspice to the start-up file that the sign-off command names in SPICE_USERINIT_DIR, and both read 75.00 dBOhm.
+- **Noise spectra not found.** `setplot noise1` failed in decks that ran AC analyses first, because ngspice numbers its plots across analyses. The decks now write the spectrum after `setplot previous`.
+- **Input-stage capacitances lumped wrongly.** The first input-stage model took all of the imaginary forward admittance as a Miller capacitance and put the whole of fb's capacitance on tia, and predicted 345 MHz of channel bandwidth at tt against 464 MHz. The core deck now also reads the reverse admittance from tia to iin (11.7 fF, the devices alone) and the transfer admittance from fb to iin. The latter shows 31 fF across Rf at 20 MHz, mostly the open low-gain switch and Rf's own spread capacitance, and the rest of the forward admittance is taken as a 5 ps lag of gm. The model then reads 457 MHz against 464 MHz. The input stage alone still reads 725 MHz on the model against 641 MHz on transistors at tt (a diagnostic run, not kept), because the capacitance across Rf grows to 47 fF at 1 GHz, which one lumped value cannot follow.
+- **Converter low-pass taken as one pole.** The model read 0.36 dB high at tt. The pair's tail follows half of inp, so the Cgs of the inn device couples 4.4 % of inp onto inn above 30 MHz and the differential input loses that share. The low-pass now carries a feedthrough term, fitted to inn over inp at 1 and 20 MHz.
+
 ## Characterisation
 
 The benches in benches/characterisation.toml measure what the specification has no row for, and no sign-off runs them. Each has a make target that calls `signoff sim benches/characterisation.toml BENCH --corner CORNER` once for every corner, one after another, prints a table from build/characterisation/BENCH.txt and fails if any corner printed no figure. A single `signoff sim` call with several corners simulates them at the same time, which is why the targets call it once per corner. Every figure below comes from the make target that its section names, which runs the signoff sim command given there at each corner.
@@ -114,7 +123,7 @@ The rejection is nearly flat up to 10 MHz and worsens toward 100 MHz, so the wor
 | ff_cold | 403 ns | 655 mV | 118 mV | 998 mV |
 | ff_hot | 394 ns | 843 mV | 99 mV | 940 mV |
 
-A copy of the tt run deck with extra measurements, not kept, shows how the output recovers. tia rises from 0.93 V to 1.76 V during the pulse, and the output reaches its lowest point at 12.8 ns, so the input stage itself recovers within a few nanoseconds. The rest is a slow tail. The output is 14.5 mV below its idle level at 0.3 us and 4.5 mV below it at 0.5 us, and stays within 0.33 mV of it from 1 us to the end of the run. The tail's time scale is that of the converter (its 0.56 MHz low-pass and the 160 kHz high-pass of Cc and Rb), but no run has separated the cause.
+A copy of the tt run deck with extra measurements, not kept, shows how the output recovers. tia rises from 0.93 V to 1.76 V during the pulse, and the output reaches its lowest point at 12.8 ns, so the input stage itself recovers within a few nanoseconds. The rest is a slow tail. The output is 14.5 mV below its idle level at 0.3 us and 4.5 mV below it at 0.5 us, and stays within 0.33 mV of it from 1 us to the end of the run. A second copy of the tt deck, with probes on inp, inn and the gain-stage outputs (`signoff sim` at tt, not kept), separates the cause. During the pulse inp rises by about 0.77 V and charges Cs through Rs, so at 20 ns inn sits 14.0 mV above its idle level while inp, which gave up that charge and Cc's own share to Rb, sits 11.9 mV below. At 300 ns inp - inn is still -5.2 mV, which the gain stage (3.23) and the followers (0.86) turn into the -14.5 mV at the output. The tail is therefore the converter's stored charge, and the input stage, the pair and the followers have no part in it.
 
 ### Noise breakdown
 
