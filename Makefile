@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # first Python with the klayout module; make layout installs one into the venv if none has it
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
-.PHONY: all setup main test layout signoff pending switch-load layout-png clean
+.PHONY: all setup main test layout signoff pending switch-load layout-png linearity datasheet clean
 
 all: main
 
@@ -57,3 +57,13 @@ switch-load: setup
 layout-png: layout
 	@python="$(KLAYOUT_PYTHON)"; python=$${python:-$(PYTHON)}; \
 	$$python scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
+
+# Run the high-gain linearity bench at every corner and print its table
+linearity: setup layout
+	signoff sim benches/characterisation.toml linearity -j 2 --out build/signoff/rx_channel_char.sim.linearity
+	$(PYTHON) scripts/linearity_table.py
+
+# Simulate and draw the datasheet's plots, then the layout picture
+datasheet: setup layout
+	$(PYTHON) scripts/datasheet_plots.py
+	@$(MAKE) --no-print-directory layout-png

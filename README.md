@@ -87,7 +87,7 @@ make main    # installs what is missing, draws the core, then simulates the chan
 make test    # installs what is missing, then runs the project's tests
 ```
 
-`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
+`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
 
 ## Benches
 

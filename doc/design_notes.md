@@ -83,3 +83,23 @@ Every row met on the schematic stayed met with the extracted core in place (`sig
 ## Switch loading on the schematic
 
 `make switch-load` compares the high-gain bandwidth with and without the low-gain switch. The drawn core has no variant without its switch, so both runs now take the schematic. Without the estimated wire loads the switch raises the bandwidth instead of lowering it: 591.9 MHz with it against 561.0 MHz without it at tt, a change of 5.5 %. The target fails its 5 % band on the side of a gain. A likely cause is that the switch's junctions add capacitance at iin (through the 100 ohm part of Rf_lg) and at tia, which raises the input stage's Q enough to offset the roll-off of the later poles, but no run has confirmed it. The band is left as it is, and the result stands as a recorded miss.
+
+## Characterisation
+
+### High-gain linearity
+
+The linearity bench (benches/linearity.sp) drives the channel in high gain with 4 ns pulses, as pulse_hg does, and steps the current from 1 uA to 2 mA inside one deck. At each step it takes the peak of outp - outn above its starting level and the peak error against the 20 MHz transimpedance times the current, as benches/meas/peakerror.inc defines it. It writes both to linearity.dat in its run folder and prints the current at which the error first reaches -10 %, interpolated linearly between the two steps around it. The steps are 5 uA apart from 10 to 60 uA, 10 uA apart up to 120 uA and 20 uA apart up to 200 uA. The figures below come from `make linearity`, which runs `signoff sim benches/characterisation.toml linearity -j 2 --out build/signoff/rx_channel_char.sim.linearity` on the extracted core at every corner.
+
+| corner | current at -10 % | peak error at 20 uA | transimpedance at 20 MHz | largest peak up to 2 mA |
+|---|---|---|---|---|
+| tt | 104.6 uA | +0.85 % | 5.62 kOhm | 762 mV |
+| ss_cold | 67.5 uA | +2.74 % | 7.13 kOhm | 600 mV |
+| ss_hot | 75.0 uA | +1.77 % | 6.12 kOhm | 609 mV |
+| ff_cold | 110.3 uA | -0.54 % | 4.66 kOhm | 662 mV |
+| ff_hot | 162.9 uA | -0.46 % | 4.16 kOhm | 882 mV |
+
+The slow corners compress first. At ss_cold the output peaks at 433 mV at the -10 % point, a little above the 379 mV at which outn's follower sink leaves saturation there (see "Follower sink headroom"), and at tt it peaks at 529 mV. The positive errors at 20 uA at the slow corners come from the ringing of the high-gain pulse, because the peak is taken at the top of the overshoot.
+
+### Datasheet plots
+
+The plots in doc/plots/ are drawn by scripts/datasheet_plots.py (`make datasheet`) from the extracted core. It runs the waveform benches wave_ac, wave_pulse_hg, wave_pulse_lg and wave_noise and the linearity bench of benches/characterisation.toml at every corner, and `signoff sim signoff/rx_channel.toml mismatch --samples 30` at ss_cold and at ss_hot, and it prints each command that it used. Each plot names its run in its caption. The noise plot shows tt and the corner with the largest in_rms_na, which is ff_hot (182 nA rms against 142 nA at tt). The mismatch histograms read the offset_mv and tz_dbohm that each sample prints in its run.log, because spec/values.csv holds only the row's yield.
