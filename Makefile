@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 # first Python with the klayout module; make layout installs one into the venv if none has it
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
-.PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown
+.PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet
 
 all: main
 
@@ -95,3 +95,13 @@ noise-breakdown: setup
 	    $(PYTHON) scripts/noise_breakdown.py $(NOISE_RUNS)/$$corner/contributions.txt \
 	        --title "$$corner, schematic" --noise-bench "$$reference" --devices 5 || exit 1; \
 	done
+
+# Run the high-gain linearity bench at every corner and print its table
+linearity: setup layout
+	signoff sim benches/characterisation.toml linearity -j 2 --out build/signoff/rx_channel_char.sim.linearity
+	$(PYTHON) scripts/linearity_table.py
+
+# Simulate and draw the datasheet's plots, then the layout picture
+datasheet: setup layout
+	$(PYTHON) scripts/datasheet_plots.py
+	@$(MAKE) --no-print-directory layout-png

@@ -87,7 +87,7 @@ make main    # installs what is missing, draws the core, then simulates the chan
 make test    # installs what is missing, then runs the project's tests
 ```
 
-`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` measures the supply rejection, referred to the input, at every corner on the extracted core. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. These three run the benches of benches/characterisation.toml one corner at a time, outside the sign-off, and doc/design_notes.md keeps their results. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
+`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` measures the supply rejection, referred to the input, at every corner on the extracted core. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. These four run the benches of benches/characterisation.toml outside the sign-off, and doc/design_notes.md keeps their results. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
 
 ## Benches
 

@@ -148,3 +148,21 @@ The noise_breakdown deck runs the noise bench's analysis with a summary count of
 The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 57.3 nA at tt, Mn3 40.5 nA, Mp1 25.6 nA and Mp4 23.5 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 62.7 and 60.8 nA and the loads 23.8 and 23.7 nA. Three lines that the plan did not budget add 27.7 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
 
 The deck prints in_rms_na and the transimpedance as figures. The device list stays in the run folder, because device names are not figures, and `make noise-breakdown` prints every device of 5 nA or more under its line.
+
+### High-gain linearity
+
+The linearity bench (benches/linearity.sp) drives the channel in high gain with 4 ns pulses, as pulse_hg does, and steps the current from 1 uA to 2 mA inside one deck. At each step it takes the peak of outp - outn above its starting level and the peak error against the 20 MHz transimpedance times the current, as benches/meas/peakerror.inc defines it. It writes both to linearity.dat in its run folder and prints the current at which the error first reaches -10 %, interpolated linearly between the two steps around it. The steps are 5 uA apart from 10 to 60 uA, 10 uA apart up to 120 uA and 20 uA apart up to 200 uA. The figures below come from `make linearity`, which runs `signoff sim benches/characterisation.toml linearity -j 2 --out build/signoff/rx_channel_char.sim.linearity` on the extracted core at every corner.
+
+| corner | current at -10 % | peak error at 20 uA | transimpedance at 20 MHz | largest peak up to 2 mA |
+|---|---|---|---|---|
+| tt | 104.6 uA | +0.85 % | 5.62 kOhm | 762 mV |
+| ss_cold | 67.5 uA | +2.74 % | 7.13 kOhm | 600 mV |
+| ss_hot | 75.0 uA | +1.77 % | 6.12 kOhm | 609 mV |
+| ff_cold | 110.3 uA | -0.54 % | 4.66 kOhm | 662 mV |
+| ff_hot | 162.9 uA | -0.46 % | 4.16 kOhm | 882 mV |
+
+The slow corners compress first. At ss_cold the output peaks at 433 mV at the -10 % point, a little above the 379 mV at which outn's follower sink leaves saturation there (see "Follower sink headroom"), and at tt it peaks at 529 mV. The positive errors at 20 uA at the slow corners come from the ringing of the high-gain pulse, because the peak is taken at the top of the overshoot.
+
+### Datasheet plots
+
+The plots in doc/plots/ are drawn by scripts/datasheet_plots.py (`make datasheet`) from the extracted core. It runs the waveform benches wave_ac, wave_pulse_hg, wave_pulse_lg and wave_noise and the linearity bench of benches/characterisation.toml at every corner, and `signoff sim signoff/rx_channel.toml mismatch --samples 30` at ss_cold and at ss_hot, and it prints each command that it used. Each plot names its run in its caption. The noise plot shows tt and the corner with the largest in_rms_na, which is ff_hot (182 nA rms against 142 nA at tt). The mismatch histograms read the offset_mv and tz_dbohm that each sample prints in its run.log, because spec/values.csv holds only the row's yield.
