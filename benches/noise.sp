@@ -13,7 +13,6 @@ set meas_tzplot = $curplot
 
 * output noise, 1 MHz to 1 GHz
 noise v(outp,outn) ipd dec 50 1e6 1e9
-setplot noise2
 .endc
 .include $ROOT/benches/meas/noisediv.inc
 .control

@@ -54,4 +54,4 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - minor
      - The pair runs at W/L of 20, with gm/Id near 10 at ss_cold.
      - pulse_hg at 50 uA at ss_cold; the model's dynamic range.
-     - Partly run. On the extracted core ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=2u,50u`` gives 7.39 mV/uA at 2 uA and 6.89 mV/uA at 50 uA, 6.8 % of compression (7.4 % on the schematic with its former wire loads). The model is not built, so the dynamic range is not measured.
+     - Met. On the extracted core ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=2u,50u`` gives 7.39 mV/uA at 2 uA and 6.89 mV/uA at 50 uA, 6.8 % of compression (7.4 % on the schematic with its former wire loads). The model's dynamic range is 13,686 or more at every corner (13,686 at ss_hot, 16,886 at ss_cold, bench model of ``signoff run signoff/rx_channel.toml``), against 3,100 in the failing case. Its 10 % error current is 66.7 uA at ss_cold, and ``make linearity`` reads 67.5 uA there on the extracted core.

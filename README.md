@@ -53,12 +53,14 @@ Every figure below comes from one run of `signoff run signoff/rx_channel.toml` (
 | gain-stage tail voltage | 0.2 V or more | extracted core | 0.38 V | 0.32 V, ss_cold |
 | power with no input | 13 mW or less at tt | extracted core | 5.81 mW | |
 | mismatch yield, 30 samples each at ss_cold and ss_hot | 29 of 30 | extracted core | | 30 of 30 at both |
+| model's high-gain transimpedance less the transistors', 20 MHz | within 1 dB | model | +0.006 dB | +0.008 dB, ss_cold |
+| dynamic range (stretch 5,000) | | model | 21,592 | 13,686, ss_hot |
 
 The schematic noise row comes from `signoff sim signoff/rx_channel.toml noise --corner X --schematic` at each corner, because the specification states noise on the schematic. The start-up bench runs beta_bias alone, so its rows never see the core. The drawn core alone has its own sign-off, `signoff run signoff/rx_core.toml`, which passes DRC, LVS and the converter pole on the extracted core (0.75 MHz at ff_cold, limit 1 MHz).
 
 The ac bench also prints the stage gains at 20 MHz. gain_stage reads 3.23 in high gain and 1.41 in low gain at tt (2.87 to 3.71 and 1.25 to 1.64 over the corners), and the followers read 0.86. pulse_hg prints the ringing of the 20 uA pulse: the output overshoots its level at 9 ns by 2.6 % at tt and 4.8 % at ss_cold, and tia by 3.5 % and 8.7 %.
 
-In the mismatch runs the lowest transimpedance was 75.5 dBOhm and the largest output offset 19.8 mV, with an offset sigma of 7.1 mV at ss_cold. The model's agreement row and the stretch dynamic range are not measured yet, because the model is not built. signoff/pending lists these and every other open item.
+In the mismatch runs the lowest transimpedance was 75.5 dBOhm and the largest output offset 19.8 mV, with an offset sigma of 7.1 mV at ss_cold. The model (model/, bench model) builds the channel from block runs at each corner and reads within 0.01 dB of the transistors at every corner. Its dynamic range is 13,686 at ss_hot, the lowest corner, from a 10 % error current of 69.6 uA, 131.8 nA rms of input noise and a gain ratio of 28.3 dB. doc/datasheet.md gives every figure with its minimum, typical and maximum, the characterisation beyond the rows, the plots and the port note.
 
 ## Layout
 
@@ -75,7 +77,7 @@ Each finger is 5 um (NMOS), 6 um (Mp1) or 7.5 um (Mp4) wide, and the dummies are
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines; it is not part of this repository. `signoff run signoff/rx_channel.toml` runs every bench at every corner and holds each figure to the specification's limits, which it reads from the locked file signoff/rx_channel.limits.toml. `signoff run signoff/rx_core.toml` checks the drawn core (DRC in KLayout's deck and Magic's full rules, LVS, extraction and core_converter_pole, from the locked signoff/rx_core.limits.toml). Both configurations list planted faults, which the faults check applies to copies of the project. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the case today for the channel. The core's run ends SIGNOFF PASS.
+The project needs `signoff`, the sign-off command installed on the design machines; it is not part of this repository. `signoff run signoff/rx_channel.toml` runs every bench at every corner and holds each figure to the specification's limits, which it reads from the locked file signoff/rx_channel.limits.toml. `signoff run signoff/rx_core.toml` checks the drawn core (DRC in KLayout's deck and Magic's full rules, LVS, extraction and core_converter_pole, from the locked signoff/rx_core.limits.toml). Both configurations list planted faults, which the faults check applies to copies of the project. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN would mean that everything that failed is listed in signoff/pending. Both runs end SIGNOFF PASS today. signoff/pending still lists two targets of the design review that are unmet, the per-device noise budget and the switch-load comparison, neither of which is a row of the specification.
 
 ## Getting started
 
@@ -103,6 +105,7 @@ Each bench is a plain ngspice deck in benches/. It drives iin from a photodiode 
 | idle | power_mw, tail_v, tia_v, vcm_v |
 | startup | iref_ratio, settle_us |
 | mismatch | ok, tz_dbohm, offset_mv |
+| model | a command bench (python -m model.bench) that simulates each block alone, builds the model and prints tz_error_db and dynamic_range with the model's other figures |
 | core | s2d_pole_mhz of rx_core alone, loaded by gain_stage and biased by beta_bias (signoff/rx_core.toml) |
 | psrr | input-referred supply rejection at 1, 10 and 100 MHz and its worst value, and the ripple that equals the rms input noise (characterisation) |
 | overload | recovery_ns into 5 mV of the idle level after a 1 mA pulse, with the output peak and the tia excursion (characterisation) |
@@ -112,4 +115,4 @@ Note that ngspice 45 reports onoise_total as an rms voltage, and as a power only
 
 ## Documents
 
-doc/design_review.rst keeps the findings of the plan's review with the run that covers each, and doc/design_notes.md records the design failures met so far with their causes and fixes.
+doc/datasheet.md is the user guide for integrating one channel. doc/design_review.rst keeps the findings of the plan's review with the run that covers each, and doc/design_notes.md records the design failures met so far with their causes and fixes.

@@ -166,7 +166,17 @@ The input stage recovers within a few nanoseconds. The slow tail is the converte
 
 ### High-gain linearity
 
-LINEARITY
+`make linearity` steps 4 ns pulses in high gain from 1 uA to 2 mA and finds the current at which the peak falls 10 % below the 20 MHz transimpedance times the current, on the extracted core. The model's figure from the dynamic range table is beside it.
+
+| corner | current at -10 % (extracted) | model | model error | peak error at 20 uA | largest peak up to 2 mA |
+|---|---|---|---|---|---|
+| tt | 104.6 uA | 101.6 uA | -2.9 % | +0.85 % | 762 mV |
+| ss_cold | 67.5 uA | 66.7 uA | -1.2 % | +2.74 % | 600 mV |
+| ss_hot | 75.0 uA | 69.6 uA | -7.3 % | +1.77 % | 609 mV |
+| ff_cold | 110.3 uA | 108.4 uA | -1.7 % | -0.54 % | 662 mV |
+| ff_hot | 162.9 uA | 162.5 uA | -0.3 % | -0.46 % | 882 mV |
+
+The slow corners compress first. At ss_cold the -10 % point falls just after the sink of outn's follower leaves saturation, which the design notes place at a 379 mV output peak. The model errs low at every corner, so its dynamic range is a conservative figure. With the transistors' current in place of the model's, the dynamic range at ss_hot would read about 14,750.
 
 ## Plots
 
