@@ -86,15 +86,15 @@ def test_offset_cascade_known_answer():
 
 
 # worst picks
-@pytest.mark.parametrize("dips", [(20, 60), (60, 20)])
-def test_upper_corner_takes_the_first_fall(dips):
+@pytest.mark.parametrize("first_depth, later_depth", [(0.6, 0.3), (0.3, 0.6)])
+def test_upper_corner_takes_the_first_fall(first_depth, later_depth):
+    # a short dip near 20 MHz and a lasting fall above 100 MHz, deeper one way and then the other
     frequency = np.logspace(7, 10, 301)
     magnitude = np.ones_like(frequency)
-    first, second = sorted(dips)
-    magnitude[first:first + 5] = 0.5
-    magnitude[second:] = 0.5
+    magnitude[20:25] = first_depth
+    magnitude[100:] = later_depth
     corner = upper_corner(frequency, magnitude)
-    assert frequency[first - 1] <= corner <= frequency[first]
+    assert frequency[19] <= corner <= frequency[20]
 
 
 def test_upper_corner_needs_a_fall():
