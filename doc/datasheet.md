@@ -21,6 +21,8 @@ Every figure in this datasheet names its source and the run that made it.
 | model | the numpy and scipy model in model/, from block runs at the same corner | bench model of `signoff run signoff/rx_channel.toml` |
 | characterisation | benches outside the sign-off, on the extracted core unless stated | the make target that each section names |
 
+The sign-off command labels every row of the channel "met on the schematic", and its spec/values.csv gives the netlist as schematic, although each run's cells.spice holds the Magic extraction of rx_core. The label is the command's own wording, and the source column below says which netlist each figure came from.
+
 Min and max are taken over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). Typ is tt.
 
 ## Ports
