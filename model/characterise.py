@@ -98,6 +98,8 @@ def measure(runner, vdd, log):
                                        "feedthrough_re", "feedthrough_im", "highpass_re", "highpass_im",
                                        "core_tz_lg", "coupling_lg"], levels)
     levels["trip_level"] = core["trip_v"]
+    noise_frequency, [core_noise] = runner.table("core_noise.txt", 1)
+    core_currents, [core_tia] = runner.table("core_static.txt", 1)
     tau_low, feedthrough = Converter.fit_lowpass(
         [1e6, 20e6], [core["lowpass_re"] + 1j * core["lowpass_im"], core["feedthrough_re"] + 1j * core["feedthrough_im"]])
     highpass = core["highpass_re"] + 1j * core["highpass_im"]
@@ -115,28 +117,25 @@ def measure(runner, vdd, log):
     log("gain stage")
     names = ["midp_v", "midn_v", "tail_v", "gain_low_re", "gain_low_im", "gain_high_re", "gain_high_im"]
     gain_high = runner.run("gain_stage_hg", "gain_stage", names, {**levels, "gain_level": vdd})
-    _, [gain_stage_noise] = runner.table("gain_noise.txt", 1)
+    gain_frequency, [gain_stage_noise] = runner.table("gain_noise.txt", 1)
     gain_steps, [gain_midp, gain_midn] = runner.table("gain_static.txt", 2)
     gain_low = runner.run("gain_stage_lg", "gain_stage", names, {**levels, "gain_level": 0.0})
 
     # followers at each gain's output levels
     log("followers")
     names = ["outp_v", "outn_v", "gain_low_re", "gain_low_im", "gain_high_re", "gain_high_im"]
-    follower_low = runner.run("followers_lg", "followers", names,
-                              {**levels, "midp_level": gain_low["midp_v"], "midn_level": gain_low["midn_v"]})
     follower_high = runner.run("followers_hg", "followers", names,
                                {**levels, "midp_level": gain_high["midp_v"], "midn_level": gain_high["midn_v"]})
-    _, [follower_noise] = runner.table("follower_noise.txt", 1)
+    follower_frequency, [follower_noise] = runner.table("follower_noise.txt", 1)
     follower_steps_p, [follower_outp] = runner.table("follower_static_p.txt", 1)
     follower_steps_n, [follower_outn] = runner.table("follower_static_n.txt", 1)
+    follower_low = runner.run("followers_lg", "followers", names,
+                              {**levels, "midp_level": gain_low["midp_v"], "midn_level": gain_low["midn_v"]})
 
-    # noise and static transfer of the core, written by its run
-    noise_frequency, [core_noise] = runner.table("core_noise.txt", 1)
-    core_currents, [core_tia] = runner.table("core_static.txt", 1)
-    for name in ("gain_noise.txt", "follower_noise.txt"):
-        frequency, _ = runner.table(name, 1)
+    # one frequency grid for every noise density
+    for name, frequency in (("gain stage", gain_frequency), ("followers", follower_frequency)):
         if len(frequency) != len(noise_frequency) or not np.allclose(frequency, noise_frequency):
-            raise SimulationError(f"{name} is not on the core's noise frequencies")
+            raise SimulationError(f"the noise of the {name} is not on the core's noise frequencies")
 
     # mismatch of each block alone
     log(f"mismatch, {COPIES} copies of the gain stage and of the followers")

@@ -100,6 +100,9 @@ class Runner:
 
     def run_text(self, run, text, names, levels=None, header=None):
         """Simulate one deck's text under the name run and return the figures asked for."""
+        # clear what an earlier run left, so that a table is never read from the wrong run
+        for table in self.folder.glob("*.txt"):
+            table.unlink()
         setup = self.setup(run, levels or {}, header)
         text = text.replace(".include setup.inc", f".include {setup}", 1)
         deck = self.folder / f"{run}.sp"
