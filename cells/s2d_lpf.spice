@@ -1,9 +1,9 @@
 * Single-to-differential converter
-.subckt s2d_lpf tia inp inn vcm vss
+.subckt s2d_lpf tia inp inn rail vcm vss
 
 * coupling capacitor, 2 pF as two 22 um plates (1.96 pF at tt)
 * frees the pair's input level from the inverter's trip point
-* Two plates, because Magic's MIM generator stops at 30 um.
+* Two plates, so that they sit in one row with Cs under the resistor bank.
 xcc1 tia inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 tia inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -32,7 +32,7 @@ xrb18 rb17 rb18 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrb19 rb18 rb19 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrb20 rb19 vcm vss sky130_fd_pr__res_high_po_0p69 l=52
 
-* low-pass to inn, 250 kOhm and 1 pF (250.2 kOhm and 0.98 pF at tt)
+* low-pass to inn, 250 kOhm and 1 pF (250.2 kOhm and 0.98 pF at tt, from both Cs plates)
 * Both pair inputs take their DC level through the same path from vcm, so the converter adds no offset.
 * 10 straight 52 um segments, listed from inp as drawn
 xrs1 inp rs1 vss sky130_fd_pr__res_high_po_0p69 l=52
@@ -45,5 +45,9 @@ xrs7 rs6 rs7 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrs8 rs7 rs8 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrs9 rs8 rs9 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrs10 rs9 inn vss sky130_fd_pr__res_high_po_0p69 l=52
-xcs inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcs inn vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ 0.69 pF
+* return 0.3 of Cs to Mp1's rail
+* tia follows 0.18 to 0.22 of the rail below the filter pole, so inn takes the same share and the
+* ripple cancels in inp - inn
+xcsr inn rail sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF
 .ends s2d_lpf

@@ -1,9 +1,9 @@
 * VCF input stage
-.subckt vcf_tia iin fb tia gain_hi vbp vdd vss
+.subckt vcf_tia iin fb tia rail gain_hi vbp vdd vss
 
 * inverter, 1.2 mA at tt
 * lvt at the shortest modelled length keeps Vsg overdrive at ss_cold, 1.62 V
-xmp1 tia iin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8
+xmp1 tia iin rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8
 + ad=6.96 as=8.7 pd=50.32 ps=62.9
 * sets the trip point near vdd/2 against Mp1
 xmn2 tia iin vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
@@ -48,5 +48,19 @@ xmpg swgate gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmng swgate gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Mp1's local rail
+* Mp1 alone runs from a 100 ohm, 24 pF low-pass near 66 MHz, so supply ripple above the band stays
+* off its source and well. Mp4 stays on vdd, because its gate filter already holds vbp to vdd.
+xrr1 vdd rail vss sky130_fd_pr__res_high_po_5p73 l=2.3 $ two 200 ohm segments in parallel, 0.12 V at 1.2 mA
+xrr2 vdd rail vss sky130_fd_pr__res_high_po_5p73 l=2.3
+xcr vss rail vss vss sky130_fd_pr__nfet_01v8 w=720 l=4 nf=72
++ ad=104.4 as=107.3 pd=740.88 ps=761.46 $ 24 pF in inversion; L 4 keeps the channel's series resistance near 2 ohm
+
+* rail bypass in low gain
+* The filter's 100 ohm degenerates Mp1 and moves the rail with the signal, which took the 500 uA
+* low-gain pulse from -12 % to -15 % at ss_cold. Low gain shorts it, because the rejection is needed in high gain.
+xmbp rail gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40
++ ad=29.0 as=30.45 pd=211.6 ps=222.18 $ about 10 ohm at ss_cold
 
 .ends vcf_tia
