@@ -47,7 +47,7 @@ xrs9 rs8 rs9 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrs10 rs9 inn vss sky130_fd_pr__res_high_po_0p69 l=52
 xcs inn vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ 0.69 pF
 * return 0.3 of Cs to Mp1's rail
-* tia follows 0.18 to 0.22 of the rail below the filter pole, so inn takes the same share and the
-* ripple cancels in inp - inn
+* inn then carries the rail's ripple as tia does, and it cancels in inp - inn. tia follows 0.18 to
+* 0.22 of the rail at 1 MHz and a rising share toward the filter pole, so 0.3 leaves the least residue.
 xcsr inn rail sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF
 .ends s2d_lpf
