@@ -78,7 +78,7 @@ endef
 
 # Measure supply rejection at every corner
 psrr: setup layout
-	$(call characterise,psrr,$(CORNERS),,psrr_in_1mhz_ua_per_v psrr_in_10mhz_ua_per_v psrr_in_100mhz_ua_per_v psrr_in_worst_ua_per_v psrr_worst_mhz in_rms_na ripple_equal_noise_mv)
+	$(call characterise,psrr,$(CORNERS),,psrr_in_1mhz_ua_per_v psrr_in_10mhz_ua_per_v psrr_in_100mhz_ua_per_v psrr_in_1ghz_ua_per_v psrr_in_worst_ua_per_v psrr_worst_mhz tia_supply_1mhz tia_supply_100mhz tia_supply_500mhz in_rms_na ripple_equal_noise_mv)
 
 # Measure recovery from a 1 mA pulse at every corner
 overload: setup layout
