@@ -7,7 +7,7 @@ vgain gainsrc 0 {vdd}
 xdut iin outp outn gain_hi vdd 0 rx_channel
 
 .control
-save outp outn xdut.tia
+save outp outn xdut.tia xdut.inp xdut.inn
 
 * recovery band around the idle level, and the falling edge it is timed from
 let band = 5e-3
@@ -26,6 +26,16 @@ let tia_excursion_mv = vecmax(abs(v(xdut.tia) - tia_idle)) * 1e3
 echo "peak_mv = $&peak_mv"
 echo "undershoot_mv = $&undershoot_mv"
 echo "tia_excursion_mv = $&tia_excursion_mv"
+
+* read the converter and the output at 300 ns, in the slow tail
+let converter = v(xdut.inp) - v(xdut.inn)
+let converter_idle = converter[0]
+meas tran converter_300ns find converter at=300e-9
+meas tran output_300ns find out at=300e-9
+let converter_300ns_mv = (converter_300ns - converter_idle) * 1e3
+let output_300ns_mv = (output_300ns - out_idle) * 1e3
+echo "converter_300ns_mv = $&converter_300ns_mv"
+echo "output_300ns_mv = $&output_300ns_mv"
 
 * time the last entry into the band after the falling edge
 let excess = abs(out - out_idle) - band
