@@ -10,7 +10,8 @@ PYTHON := $(VENV)/bin/python
 # first Python with the klayout module; make layout installs one into the venv if none has it
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
-.PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet
+.PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet \
+	idle lg-range channel-startup gain-blanking integration docs
 
 all: main
 
@@ -82,7 +83,7 @@ psrr: setup layout
 
 # Measure recovery from a 1 mA pulse at every corner
 overload: setup layout
-	$(call characterise,overload,$(CORNERS),,band_mv recovery_ns peak_mv undershoot_mv tia_excursion_mv)
+	$(call characterise,overload,$(CORNERS),,band_mv recovery_ns peak_mv undershoot_mv tia_excursion_mv converter_300ns_mv output_300ns_mv)
 
 # Group the schematic's noise into the budget lines at tt and ss_hot
 # Each run empties the bench's folder, so every corner is grouped right after its run.
@@ -105,3 +106,26 @@ linearity: setup layout
 datasheet: setup layout
 	$(PYTHON) scripts/datasheet_plots.py
 	@$(MAKE) --no-print-directory layout-png
+
+# Read the idle input level, output level and supply current at every corner
+idle: setup layout
+	$(call characterise,idle,$(CORNERS),,iin_v tia_v vcm_v out_cm_v supply_ma power_mw)
+
+# Find the largest low-gain pulse within 15 % at every corner
+lg-range: setup layout
+	$(call characterise,lg_range,$(CORNERS),,lg_range_ua peak_error_500ua_pct)
+
+# Time the channel's start-up after a supply ramp at every corner
+channel-startup: setup layout
+	$(call characterise,channel_startup,$(CORNERS),,band_mv cm_settle_us diff_settle_us startup_us out_cm_v)
+
+# Toggle the gain pin while idle at every corner
+gain-blanking: setup layout
+	$(call characterise,gain_blanking,$(CORNERS),,band_mv to_low_excursion_mv to_low_settle_ns to_high_excursion_mv to_high_settle_ns)
+
+# Run every integration bench
+integration: idle lg-range channel-startup gain-blanking
+
+# Render the results tables of the datasheet and the README from the last runs
+docs: setup
+	$(PYTHON) scripts/render_results.py
