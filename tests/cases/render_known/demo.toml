@@ -1,0 +1,22 @@
+# Demo channel for the results tables
+include = "demo.limits.toml"
+
+[[bench]]
+name = "ac"
+deck = "benches/ac.sp"
+
+[[bench]]
+name = "idle"
+deck = "benches/idle.sp"
+
+[[bench]]
+name = "mismatch"
+deck = "benches/mismatch.sp"
+
+[[bench]]
+name = "model"
+command = "python -m model.bench"
+
+[[bench]]
+name = "psrr"
+deck = "benches/psrr.sp"

@@ -1,0 +1,3 @@
+* cells for the run
+.subckt beta_bias a b
+.ends

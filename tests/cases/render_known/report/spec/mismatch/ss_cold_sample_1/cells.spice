@@ -1,0 +1,1 @@
+* rx_core, extracted by Magic

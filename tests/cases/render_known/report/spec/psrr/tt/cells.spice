@@ -1,0 +1,2 @@
+* cells for the run
+* rx_core, extracted by Magic

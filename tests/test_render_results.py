@@ -1,0 +1,169 @@
+"""Results tables rendered from signoff's report and the characterisation output."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import render_results  # noqa: E402
+from render_results import RenderError  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+KNOWN = CASES / "render_known"
+LOW_GAIN = [("ac", "bw_lg_mhz", "bandwidth, low gain", "20 MHz", "MHz", "tz_high")]
+
+
+def run_of(folder):
+    return render_results.SignoffRun(KNOWN, "demo.toml", folder=CASES / folder / "report")
+
+
+def expected(name):
+    return (KNOWN / name).read_text().rstrip("\n").split("\n")
+
+
+def test_results_known_rendering():
+    lines = render_results.results(run_of("render_known"), "abc1234")
+    print("\n".join(lines))
+    assert lines == expected("results.md")
+
+
+def test_characteristics_known_rendering():
+    lines = render_results.characteristics(run_of("render_known"), "abc1234", figures=LOW_GAIN)
+    print("\n".join(lines))
+    assert lines == expected("characteristics.md")
+
+
+def test_new_row_printed_with_its_about_text():
+    lines = render_results.characteristics(run_of("render_known"), "abc1234", figures=[])
+    assert "| supply ripple referred to the input |  | 41.00 | 58.00 | 58.00 | uA/V | extracted core |" in lines
+
+
+def test_stretch_and_typical_copies_shown_once():
+    lines = render_results.characteristics(run_of("render_known"), "abc1234", figures=[])
+    assert sum(line.startswith("| bandwidth, high gain |") for line in lines) == 1
+
+
+def test_spread_in_both_orders():
+    assert render_results.spread({"tt": 2.0, "ss_cold": 1.0, "ff_hot": 3.0}, None) == ("1.000", "2.000", "3.000")
+    assert render_results.spread({"ff_hot": 3.0, "ss_cold": 1.0, "tt": 2.0}, None) == ("1.000", "2.000", "3.000")
+
+
+def test_largest_difference_in_both_orders():
+    assert render_results.largest({"ss_cold": -5.0, "ff_hot": 4.0}) == ("ss_cold", -5.0)
+    assert render_results.largest({"ff_hot": 4.0, "ss_cold": -5.0}) == ("ss_cold", -5.0)
+
+
+def test_offset_sigma_known_answer():
+    # offsets 1, -1, 3 and -3 mV have a sample sigma of sqrt(20 / 3)
+    sigmas = render_results.offset_sigmas(run_of("render_known"))
+    assert sigmas == {"ss_cold": pytest.approx(2.5820, abs=1e-4)}
+
+
+def test_significant_digits():
+    assert render_results.significant(72.3789) == "72.38"
+    assert render_results.significant(-12.3229) == "-12.32"
+    assert render_results.significant(0.0214) == "0.02140"
+    assert render_results.significant(13686.4) == "13,686"
+    assert render_results.significant(0.0) == "0"
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(RenderError, match="no report"):
+        render_results.SignoffRun(KNOWN, "demo.toml", folder=tmp_path)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(RenderError, match="no figure for row bandwidth"):
+        run_of("render_missing")
+
+
+def test_garbled_report_fails():
+    with pytest.raises(RenderError, match="not JSON"):
+        run_of("render_garbled")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(RenderError, match="'75.0x' is not a number"):
+        run_of("render_garbled_value")
+
+
+def test_missing_bench_figure_fails():
+    figures = [("ac", "bw_mid_mhz", "bandwidth", "20 MHz", "MHz", "tz_high")]
+    with pytest.raises(RenderError, match="prints no bw_mid_mhz"):
+        render_results.characteristics(run_of("render_known"), "abc1234", figures=figures)
+
+
+def test_report_from_another_run_fails(tmp_path):
+    shutil.copytree(CASES / "render_known/report", tmp_path / "report")
+    values = tmp_path / "report/spec/values.csv"
+    values.write_text(values.read_text().replace("tz_high,ss_cold,72.5,", "tz_high,ss_cold,72.6,"))
+    with pytest.raises(RenderError, match="not from the same run"):
+        render_results.SignoffRun(KNOWN, "demo.toml", folder=tmp_path / "report")
+
+
+def characterised(name):
+    return render_results.Characterisation(CASES / name, "idle", ["tt", "ss_cold"])
+
+
+def test_characterisation_known_rendering():
+    lines = characterised("render_idle.txt").render(["tt", "ss_cold"], "abc1234")
+    print("\n".join(lines))
+    assert lines == (CASES / "render_idle.md").read_text().rstrip("\n").split("\n")
+
+
+def test_characterisation_schematic_named():
+    assert characterised("render_idle_schematic.txt").source == "schematic"
+
+
+def test_characterisation_missing_figure_fails():
+    with pytest.raises(RenderError, match="no supply_ma at ss_cold"):
+        characterised("render_idle_missing.txt")
+
+
+def test_characterisation_error_fails():
+    with pytest.raises(RenderError, match="idle at ss_cold printed 'ngspice: Error"):
+        characterised("render_idle_error.txt")
+
+
+def test_characterisation_missing_output_fails(tmp_path):
+    with pytest.raises(RenderError, match="run make idle"):
+        render_results.Characterisation(tmp_path / "idle.txt", "idle", ["tt"])
+
+
+def test_document_markers_replaced():
+    document = "# Title\n\n<!-- begin demo -->\nold table\n<!-- end demo -->\n\nText after.\n"
+    text, names = render_results.render_document(document, {"demo": lambda: ["| new |"]})
+    assert names == ["demo"]
+    assert text == "# Title\n\n<!-- begin demo -->\n\n| new |\n\n<!-- end demo -->\n\nText after.\n"
+
+
+def test_document_unknown_marker_fails():
+    with pytest.raises(RenderError, match="no table is named other"):
+        render_results.render_document("<!-- begin other -->\n<!-- end other -->", {"demo": lambda: []})
+
+
+def test_document_unclosed_marker_fails():
+    with pytest.raises(RenderError, match="has no end marker"):
+        render_results.render_document("<!-- begin demo -->\ntext\n", {"demo": lambda: []})
+
+
+def test_document_stray_end_fails():
+    with pytest.raises(RenderError, match="end marker with no begin"):
+        render_results.render_document("text\n<!-- end demo -->\n", {"demo": lambda: []})
+
+
+def test_main_leaves_document_alone_without_report(tmp_path, capsys):
+    shutil.copy(KNOWN / "demo.toml", tmp_path / "demo.toml")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/rx_channel.toml", tmp_path / "signoff/rx_channel.toml")
+    shutil.copy(ROOT / "signoff/rx_channel.limits.toml", tmp_path / "signoff/rx_channel.limits.toml")
+    document = tmp_path / "sheet.md"
+    document.write_text("<!-- begin characteristics -->\nold\n<!-- end characteristics -->\n")
+    status = render_results.main(["--root", str(tmp_path), "--commit", "abc1234", "sheet.md"])
+    assert status == 1
+    assert "no report" in capsys.readouterr().err
+    assert document.read_text() == "<!-- begin characteristics -->\nold\n<!-- end characteristics -->\n"
