@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
 .PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet \
-	idle lg-range channel-startup gain-blanking integration docs
+	idle lg-range channel-startup gain-blanking integration schematic-noise docs
 
 all: main
 
@@ -122,6 +122,10 @@ channel-startup: setup layout
 # Toggle the gain pin while idle at every corner
 gain-blanking: setup layout
 	$(call characterise,gain_blanking,$(CORNERS),,band_mv to_low_excursion_mv to_low_settle_ns to_high_excursion_mv to_high_settle_ns)
+
+# Run the noise bench on the schematic at every corner, where the specification states noise
+schematic-noise: setup
+	$(call characterise,schematic_noise,$(CORNERS),--schematic,in_rms_na)
 
 # Run every integration bench
 integration: idle lg-range channel-startup gain-blanking

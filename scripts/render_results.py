@@ -71,6 +71,7 @@ FIGURES = [
     ("ac", "gain_stage_hg", "gain stage, high gain", "20 MHz", "", "converter_pole"),
     ("ac", "gain_stage_lg", "gain stage, low gain", "20 MHz", "", "converter_pole"),
     ("ac", "follower_gain", "followers", "20 MHz", "", "converter_pole"),
+    ("model", "follower_pole_mhz", "follower pole", "into 100 fF", "MHz", "converter_pole"),
 ]
 
 # Characterisation benches run by the make targets
@@ -104,6 +105,9 @@ CHARACTERISED = {
         ("tia excursion", "tia_excursion_mv", "mV", 0),
         ("inp - inn at 300 ns", "converter_300ns_mv", "mV", 1),
         ("output at 300 ns", "output_300ns_mv", "mV", 1),
+    ]),
+    "schematic_noise": ("make schematic-noise", [
+        ("input-referred noise, schematic", "in_rms_na", "nA rms", 1),
     ]),
     "psrr": ("make psrr", [
         ("1 MHz", "psrr_in_1mhz_ua_per_v", "uA/V", 1),
