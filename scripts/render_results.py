@@ -57,7 +57,7 @@ ROWS = {
     "power": ("power", "no input, tt"),
     "mismatch_yield": ("mismatch yield", "share of 30 fixed-seed samples kept, ss_cold and ss_hot"),
     "model_agreement": ("model's transimpedance less the transistors'", "high gain, 20 MHz"),
-    "dynamic_range_stretch": ("dynamic range", "see dynamic range"),
+    "dynamic_range_stretch": ("dynamic range", "10 % error current over rms input noise, times the gain ratio"),
     "core_converter_pole": ("converter pole, core alone", "rx_core loaded by gain_stage"),
 }
 
