@@ -13,12 +13,12 @@ This IP is one receiver channel of a 16-channel analog front end for an automoti
 | block | file | function |
 |---|---|---|
 | vcf_tia | cells/vcf_tia.spice | inverter Mp1/Mn2 closed by Rf (2.5 kOhm), feedforward device Mn3 behind Rg, current source Mp4, low-gain switch in an isolated p-well |
-| s2d_lpf | cells/s2d_lpf.spice | Cc (two 22 um MIM plates) couples tia to inp, Rb (20 segments) biases inp from vcm, Rs (10 segments) and Cs low-pass inp to inn, 0.56 MHz at tt |
+| s2d_lpf | cells/s2d_lpf.spice | Cc (two 22 um MIM plates) couples tia to inp, Rb (20 segments) biases inp from vcm, Rs (10 segments) and Cs low-pass inp to inn |
 | rx_core | cells/rx_core.spice, layout/rx_core.py | vcf_tia and s2d_lpf, the drawn block |
-| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair, gain 3.2 in high gain and 1.4 in low gain at tt |
+| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair, with its loads shunted in low gain |
 | sf_driver | cells/sf_driver.spice | NMOS source followers into the comparator's 100 fF per side |
 | beta_bias | cells/beta_bias.spice | beta-multiplier reference with start-up, giving vbn, vbp and vcm |
-| rx_channel | cells/rx_channel.spice | the top level, with estimated wire loads between blocks |
+| rx_channel | cells/rx_channel.spice, cells/rx_channel.sym | the top level, with estimated wire loads between blocks, and its xschem symbol |
 
 ## Ports
 
@@ -31,42 +31,57 @@ This IP is one receiver channel of a 16-channel analog front end for an automoti
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/rx_channel.toml` (inside `make signoff`), in which rx_core is simulated from its extracted layout (Magic, capacitance only) and gain_stage, sf_driver and beta_bias from their schematics, with junction areas and estimated wire loads between blocks. Worst is the worst value over the five locked corners (tt; ss and ff at -40 and 85 C with the supply at 1.62 and 1.98 V).
+The tables below are the sign-off rows of both configurations. In `signoff run signoff/rx_channel.toml` rx_core is simulated from its extracted layout (Magic, capacitance only) and gain_stage, sf_driver and beta_bias from their schematics, with junction areas and estimated wire loads between blocks. Worst is the worst value over the five locked corners (tt, and ss and ff at -40 and 85 C with the supply at 1.62 and 1.98 V). `signoff run signoff/rx_core.toml` checks the drawn core alone, with DRC, LVS and its converter pole on the extraction.
+
+<!-- begin channel-results -->
 
 | figure | limit | source | tt | worst, corner |
 |---|---|---|---|---|
-| half-height width, 20 uA 4 ns pulse, high gain | 3 to 6 ns | extracted core | 3.98 ns | 3.96 ns, ss_cold |
-| high-gain transimpedance at 20 MHz | 70 dBOhm or more | extracted core | 75.0 dBOhm | 72.4 dBOhm, ff_hot |
-| bandwidth, high gain | 200 MHz or more (stretch 300) | extracted core | 464 MHz | 401 MHz, ss_hot |
-| low-gain transimpedance at 20 MHz | 50 dBOhm or less | extracted core | 45.6 dBOhm | 48.0 dBOhm, ss_cold |
-| gain step | 20 dB or more | extracted core | 29.4 dB | 28.3 dB, ss_hot |
-| 500 uA pulse peak against low-gain transimpedance | within 15% | extracted core | -1.2% | -12.3%, ss_cold |
-| converter pole | 1 MHz or less | extracted core | 0.56 MHz | 0.74 MHz, ff_cold |
-| input-referred noise, 1 MHz to 1 GHz | 250 nA rms or less | extracted core | 142 nA | 182 nA, ff_hot |
-| input-referred noise, 1 MHz to 1 GHz | 250 nA rms or less | schematic | 151 nA | 187 nA, ff_hot |
-| peaking, high gain | 1.5 dB or less | extracted core | 0.015 dB | 0.021 dB, ss_cold |
-| peaking, low gain | 1.5 dB or less | extracted core | 0.039 dB | 0.050 dB, ff_cold |
-| input-stage phase margin, high gain | 50 deg or more | extracted core | 85.2 deg | 72.4 deg, ss_cold |
-| input-stage phase margin, low gain | 50 deg or more | extracted core | 74.1 deg | 71.6 deg, ss_hot |
-| reference after a supply ramp, over its operating point | 0.95 to 1.05 | schematic | 1.00 | 1.00 at every corner |
-| reference settling after the ramp | 10 us or less | schematic | 0 us | 0 us at every corner |
-| gain-stage tail voltage | 0.2 V or more | extracted core | 0.38 V | 0.32 V, ss_cold |
-| power with no input | 13 mW or less at tt | extracted core | 5.81 mW | |
-| mismatch yield, 30 samples each at ss_cold and ss_hot | 29 of 30 | extracted core | | 30 of 30 at both |
-| model's high-gain transimpedance less the transistors', 20 MHz | within 1 dB | model | +0.006 dB | +0.008 dB, ss_cold |
-| dynamic range (stretch 5,000) | | model | 21,592 | 13,686, ss_hot |
+| half-height width, 20 uA, 4 ns pulse, tt | at least 3, at most 6 ns | extracted core | 3.975 ns | 3.975 ns, tt |
+| half-height width, 20 uA, 4 ns pulse | at least 3, at most 6 ns | extracted core | 3.975 ns | 3.956 ns, ss_cold |
+| transimpedance, high gain, 20 MHz | at least 70 dBOhm | extracted core | 75.00 dBOhm | 72.38 dBOhm, ff_hot |
+| bandwidth, high gain, upper -3 dB point against 20 MHz | at least 200 MHz | extracted core | 464.2 MHz | 400.6 MHz, ss_hot |
+| bandwidth, high gain, upper -3 dB point against 20 MHz | at least 300 MHz (stretch) | extracted core | 464.2 MHz | 400.6 MHz, ss_hot |
+| transimpedance, low gain, 20 MHz | at most 50 dBOhm | extracted core | 45.59 dBOhm | 48.03 dBOhm, ss_cold |
+| gain step, high less low gain at 20 MHz | at least 20 dB | extracted core | 29.41 dB | 28.28 dB, ss_hot |
+| low-gain pulse peak error, 500 uA, 4 ns, against the corner's low-gain transimpedance | at least -15, at most 15 % | extracted core | -1.201 % | -12.32 %, ss_cold |
+| converter pole, inn over inp | at most 1 MHz | extracted core | 0.5592 MHz | 0.7400 MHz, ff_cold |
+| input-referred noise, 1 MHz to 1 GHz, over the 20 MHz transimpedance | at most 250 nA rms | extracted core | 141.9 nA rms | 182.5 nA rms, ff_hot |
+| peaking, high gain, largest above 20 MHz | at most 1.5 dB | extracted core | 0.01529 dB | 0.02140 dB, ss_cold |
+| peaking, low gain, largest above 20 MHz | at most 1.5 dB | extracted core | 0.03898 dB | 0.05040 dB, ff_cold |
+| input-stage phase margin, high gain, double injection between tia and fb | at least 50 deg | extracted core | 85.21 deg | 72.37 deg, ss_cold |
+| input-stage phase margin, low gain, double injection between tia and fb | at least 50 deg | extracted core | 74.06 deg | 71.59 deg, ss_hot |
+| bias reference after a supply ramp, 0 V to vdd in 10 us, over its operating point, beta_bias alone | at least 0.95, at most 1.05 | schematic | 1.000 | 1.000, tt |
+| bias reference settling, after the ramp, within 2 %, beta_bias alone | at most 10 us | schematic | 0 us | 0 us, tt |
+| gain-stage tail voltage, no input | at least 0.2 V | extracted core | 0.3779 V | 0.3158 V, ss_cold |
+| power, no input, tt | at most 13 mW | extracted core | 5.809 mW | 5.809 mW, tt |
+| mismatch yield, share of 30 fixed-seed samples kept, ss_cold and ss_hot | at least 0.96 | extracted core |  | 1.000, ss_cold, mean of 30 samples |
+| model's transimpedance less the transistors', high gain, 20 MHz | at least -1, at most 1 dB | model | 0.005828 dB | 0.008337 dB, ss_cold |
+| dynamic range, 10 % error current over rms input noise, times the gain ratio | at least 5000 (stretch) | model | 21,592 | 13,686, ss_hot |
 
-The schematic noise row comes from `signoff sim signoff/rx_channel.toml noise --corner X --schematic` at each corner, because the specification states noise on the schematic. The start-up bench runs beta_bias alone, so its rows never see the core. The drawn core alone has its own sign-off, `signoff run signoff/rx_core.toml`, which passes DRC, LVS and the converter pole on the extracted core (0.75 MHz at ff_cold, limit 1 MHz).
+_Generated by scripts/render_results.py from the report of `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) at commit b93ee14+changes._
 
-The ac bench also prints the stage gains at 20 MHz. gain_stage reads 3.23 in high gain and 1.41 in low gain at tt (2.87 to 3.71 and 1.25 to 1.64 over the corners), and the followers read 0.86. pulse_hg prints the ringing of the 20 uA pulse: the output overshoots its level at 9 ns by 2.6 % at tt and 4.8 % at ss_cold, and tia by 3.5 % and 8.7 %.
+<!-- end channel-results -->
 
-In the mismatch runs the lowest transimpedance was 75.5 dBOhm and the largest output offset 19.8 mV, with an offset sigma of 7.1 mV at ss_cold. The model (model/, bench model) builds the channel from block runs at each corner and reads within 0.01 dB of the transistors at every corner. Its dynamic range is 13,686 at ss_hot, the lowest corner, from a 10 % error current of 69.6 uA, 131.8 nA rms of input noise and a gain ratio of 28.3 dB. doc/datasheet.md gives every figure with its minimum, typical and maximum, the characterisation beyond the rows, the plots and the port note.
+<!-- begin core-results -->
+
+| figure | limit | source | tt | worst, corner |
+|---|---|---|---|---|
+| converter pole, core alone, rx_core loaded by gain_stage | at most 1 MHz | extracted core | 0.5667 MHz | 0.7511 MHz, ff_cold |
+
+The drawn core's area is 7,081 um2.
+
+_Generated by scripts/render_results.py from the report of `signoff run signoff/rx_core.toml` (SIGNOFF PASS) at commit b93ee14+changes._
+
+<!-- end core-results -->
+
+`make docs` renders these tables from the last report of each configuration. The [datasheet](doc/datasheet.md) gives every figure with its minimum, typical and maximum, the figures of the benches beyond the rows, the characterisation that an integrator needs, the plots and the port note.
 
 ## Layout
 
 ![rx_core layout](doc/rx_core_layout.png)
 
-rx_core is drawn by one klayout.db script, layout/rx_core.py, which `make layout` runs into build/gds/rx_core.gds. The GDS is never committed. The picture above is generated from it by scripts/layout_png.py (`make layout-png`). The core measures 124.2 by 57.0 um (7,080 um2). The input stage sits on the left, with the low-gain switch in its deep n-well ring, Rf_lg and Rg beside it, the MOS rows in the middle and Rf on the right. The converter's three MIM plates and its resistor bank take the right part.
+rx_core is drawn by one klayout.db script, layout/rx_core.py, which `make layout` runs into build/gds/rx_core.gds. The GDS is never committed. The picture above is generated from it by scripts/layout_png.py (`make layout-png`), and the core's area is given under results. The input stage sits on the left, with the low-gain switch in its deep n-well ring, Rf_lg and Rg beside it, the MOS rows in the middle and Rf on the right. The converter's three MIM plates and its resistor bank take the right part.
 
 | row | pattern, left to right | reason |
 |---|---|---|
@@ -77,11 +92,11 @@ Each finger is 5 um (NMOS), 6 um (Mp1) or 7.5 um (Mp4) wide, and the dummies are
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines; it is not part of this repository. `signoff run signoff/rx_channel.toml` runs every bench at every corner and holds each figure to the specification's limits, which it reads from the locked file signoff/rx_channel.limits.toml. `signoff run signoff/rx_core.toml` checks the drawn core (DRC in KLayout's deck and Magic's full rules, LVS, extraction and core_converter_pole, from the locked signoff/rx_core.limits.toml). Both configurations list planted faults, which the faults check applies to copies of the project. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN would mean that everything that failed is listed in signoff/pending. Both runs end SIGNOFF PASS today. signoff/pending still lists two targets of the design review that are unmet, the per-device noise budget and the switch-load comparison, neither of which is a row of the specification.
+The project needs `signoff`, the sign-off command installed on the design machines; it is not part of this repository. `signoff run signoff/rx_channel.toml` runs every bench at every corner and holds each figure to the specification's limits, which it reads from the locked file signoff/rx_channel.limits.toml. `signoff run signoff/rx_core.toml` checks the drawn core (DRC in KLayout's deck and Magic's full rules, LVS, extraction and core_converter_pole, from the locked signoff/rx_core.limits.toml). Both configurations list planted faults, which the faults check applies to copies of the project. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN would mean that everything that failed is listed in signoff/pending. The line under each results table gives the verdict of the run that it was rendered from. signoff/pending lists two targets of the design review that are unmet, the per-device noise budget and the switch-load comparison, neither of which is a row of the specification.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine and run the work:
+These commands do all the set-up on a fresh machine and run the work:
 
 ```
 make layout  # draws the receiver core into build/gds/rx_core.gds
@@ -89,7 +104,9 @@ make main    # installs what is missing, draws the core, then simulates the chan
 make test    # installs what is missing, then runs the project's tests
 ```
 
-`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` measures the supply rejection, referred to the input, at every corner on the extracted core. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. These four run the benches of benches/characterisation.toml outside the sign-off, and doc/design_notes.md keeps their results. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
+The tests include a netlist of the channel's xschem symbol, so they need xschem and the PDK's xschemrc under $PDK_ROOT.
+
+`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` measures the supply rejection, referred to the input, at every corner on the extracted core. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. `make idle`, `make lg-range`, `make channel-startup` and `make gain-blanking` (or `make integration` for all four) measure the idle levels, the low-gain input range, the channel's start-up after a supply ramp and the glitch of a gain change at every corner, and `make schematic-noise` runs the noise bench on the schematic at every corner. These targets run the benches of benches/characterisation.toml outside the sign-off, one corner for each `signoff sim` call, and keep each bench's output in build/characterisation/. `make docs` renders the results tables of this README and of the datasheet from the last sign-off reports and those outputs, and fails if any of them is missing. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
 
 ## Benches
 
@@ -102,17 +119,21 @@ Each bench is a plain ngspice deck in benches/. It drives iin from a photodiode 
 | loop | pm_hg_deg, pm_lg_deg, by double injection between tia and fb |
 | pulse_hg | width_ns, peak_mv, and overshoot_pct, undershoot_mv and tia_overshoot_pct against the level at 9 ns |
 | pulse_lg | peak_error_pct |
-| idle | power_mw, tail_v, tia_v, vcm_v |
+| idle | power_mw, tail_v, tia_v, vcm_v, and iin_v, supply_ma and out_cm_v for the idle levels (also characterisation) |
 | startup | iref_ratio, settle_us |
 | mismatch | ok, tz_dbohm, offset_mv |
 | model | a command bench (python -m model.bench) that simulates each block alone, builds the model and prints tz_error_db and dynamic_range with the model's other figures |
 | core | s2d_pole_mhz of rx_core alone, loaded by gain_stage and biased by beta_bias (signoff/rx_core.toml) |
-| psrr | input-referred supply rejection at 1, 10 and 100 MHz and its worst value, and the ripple that equals the rms input noise (characterisation) |
-| overload | recovery_ns into 5 mV of the idle level after a 1 mA pulse, with the output peak and the tia excursion (characterisation) |
+| psrr | input-referred supply rejection at 1 MHz, 10 MHz, 100 MHz and 1 GHz and its worst value over that band, and the input stage's supply gain (characterisation) |
+| overload | recovery_ns into 5 mV of the idle level after a 1 mA pulse, with the output peak, the tia excursion, and inp - inn and the output at 300 ns (characterisation) |
+| lg_range | lg_range_ua, the largest low-gain 4 ns pulse whose peak stays within 15 % of the low-gain transimpedance times the current (characterisation) |
+| channel_startup | startup_us after a supply ramp over 10 us, until the output common mode and the differential output stay within 5 mV of their final values (characterisation) |
+| gain_blanking | the largest excursion of the output and its settling time into 10 mV after gain_hi is toggled each way while idle (characterisation) |
+| schematic_noise | the noise bench under another name, run with --schematic at every corner (characterisation) |
 | noise_breakdown | each device's integrated output noise, written to contributions.txt for scripts/noise_breakdown.py (characterisation) |
 
 Note that ngspice 45 reports onoise_total as an rms voltage, and as a power only when sqrnoise is set. The noise measurement handles both, so the figure is always the square root of the integrated output noise power over the transimpedance.
 
 ## Documents
 
-doc/datasheet.md is the user guide for integrating one channel. doc/design_review.rst keeps the findings of the plan's review with the run that covers each, and doc/design_notes.md records the design failures met so far with their causes and fixes.
+[doc/datasheet.md](doc/datasheet.md) is the user guide for integrating one channel, and scripts/render_results.py renders its results tables. doc/design_review.rst keeps the findings of the plan's review with the run that covers each, and doc/design_notes.md records the design failures met so far with their causes and fixes.

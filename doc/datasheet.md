@@ -10,27 +10,12 @@ The receiver channel turns the photocurrent pulse of a 0.5 pF photodiode into a 
                  |______________ rx_core ______________________|
 ```
 
-## Sources of the figures
-
-Every figure in this datasheet names its source and the run that made it.
-
-| source | meaning | run |
-|---|---|---|
-| extracted | rx_core from its Magic extraction (capacitance only, layout/rx_core.py), the other blocks from their schematics with junction areas and estimated wire loads | `signoff run signoff/rx_channel.toml`, the run of 2026-12-19 whose report ended SIGNOFF PASS |
-| schematic | every block from its schematic | `signoff sim signoff/rx_channel.toml BENCH --schematic` |
-| model | the numpy and scipy model in model/, from block runs at the same corner | bench model of `signoff run signoff/rx_channel.toml` |
-| characterisation | benches outside the sign-off, on the extracted core unless stated | the make target that each section names |
-
-The sign-off command labels every row of the channel "met on the schematic", and its spec/values.csv gives the netlist as schematic, although each run's cells.spice holds the Magic extraction of rx_core. The label is the command's own wording, and the source column below says which netlist each figure came from.
-
-Min and max are taken over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). Typ is tt.
-
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | iin | input | photodiode cathode; photocurrent flows out of iin |
-| gain_hi | input | static gain select; vdd selects high gain, vss low gain |
+| gain_hi | input | gain select, held static during a measurement; vdd selects high gain, vss low gain |
 | outp, outn | output | differential output; outp - outn rises with light |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -43,64 +28,251 @@ Min and max are taken over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -
 | photodiode | 0.5 pF, with 20 ohm in series, edges of 0.5 ns or slower |
 | output load | 100 fF on each output, to vss |
 | gain_hi | held at vdd or vss; the benches drive it through 1 kOhm |
-| supply ripple | under 0.72 mV from 1 to 100 MHz keeps it below the input noise at every corner (see supply rejection) |
 
 ## Gain modes
 
-gain_hi selects the gain before a measurement and must not move during one. In high gain the input stage is closed by Rf (2.5 kOhm) alone. In low gain one nfet_01v8_lvt switch in an isolated p-well puts Rf_lg in parallel with Rf, and two pfet switches shunt the gain-stage loads.
+gain_hi selects the gain before a measurement. In high gain the input stage is closed by Rf (2.5 kOhm) alone. In low gain one nfet_01v8_lvt switch in an isolated p-well puts Rf_lg in parallel with Rf, and two pfet switches shunt the gain-stage loads.
 
-| gain_hi | mode | transimpedance at 20 MHz (extracted) | use |
-|---|---|---|---|
-| vdd | high gain | 72.4 to 77.1 dBOhm | weak returns, up to 66.7 uA before the peak compresses by 10 % (model, ss_cold) |
-| vss | low gain | 42.7 to 48.0 dBOhm | strong returns, 500 uA pulses within 12.3 % of the small-signal gain |
+| gain_hi | mode | use |
+|---|---|---|
+| vdd | high gain | weak returns, up to the current at which the peak compresses by 10 % (see high-gain linearity) |
+| vss | low gain | strong returns, up to the low-gain input range |
+
+A change of gain throws a glitch at the output, so you must blank the comparator for the settling time given under gain changes.
 
 ## Electrical characteristics
 
-High gain unless stated, photodiode fixture at iin, 100 fF on each output.
+High gain unless stated, photodiode fixture at iin, 100 fF on each output. Min and max are taken over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), and typ is tt. A row judged at fewer corners shows only the values it has.
+
+Every figure names its source and the run that made it.
+
+| source | netlist | run |
+|---|---|---|
+| extracted core | rx_core from its Magic extraction (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads | `signoff run signoff/rx_channel.toml`, or the make target that a section names |
+| schematic | every block that the bench uses from its schematic | the start-up bench of `signoff run signoff/rx_channel.toml`, which runs beta_bias alone, or a make target that runs `signoff sim` with `--schematic` |
+| model | the numpy and scipy model, from block runs at the same corner | bench model of `signoff run signoff/rx_channel.toml` |
+
+Note that the sign-off command labels every row of the channel "met on the schematic" and lists its netlist as schematic, although every bench that uses rx_core simulates its Magic extraction. The label is the command's own wording. The source column says which netlist each figure came from.
+
+<!-- begin characteristics -->
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| transimpedance, high gain | 20 MHz | 72.38 | 75.00 | 77.06 | dBOhm | extracted |
-| bandwidth, high gain | upper -3 dB point against 20 MHz | 400.6 | 464.2 | 470.8 | MHz | extracted |
-| peaking, high gain | largest above 20 MHz | 0.008 | 0.015 | 0.021 | dB | extracted |
-| half-height width | 20 uA, 4 ns pulse | 3.956 | 3.975 | 3.983 | ns | extracted |
-| pulse peak | 20 uA, 4 ns pulse | 82.8 | 113.4 | 146.5 | mV | extracted |
-| transimpedance, low gain | 20 MHz | 42.67 | 45.59 | 48.03 | dBOhm | extracted |
-| gain step | high less low gain at 20 MHz | 28.28 | 29.41 | 29.71 | dB | extracted |
-| bandwidth, low gain | upper -3 dB point against 20 MHz | 1186 | 1571 | 2037 | MHz | extracted |
-| peaking, low gain | largest above 20 MHz | 0.027 | 0.039 | 0.050 | dB | extracted |
-| low-gain pulse peak error | 500 uA, 4 ns, against the corner's low-gain transimpedance | -12.3 | -1.2 | +0.4 | % | extracted |
-| converter pole | inn over inp | 0.435 | 0.559 | 0.740 | MHz | extracted |
-| input-referred noise | 1 MHz to 1 GHz, over the 20 MHz transimpedance | 114.2 | 141.9 | 182.5 | nA rms | extracted |
-| input-referred noise | as above | 126.3 | 151.0 | 187.1 | nA rms | schematic |
-| input-stage phase margin, high gain | double injection between tia and fb | 72.4 | 85.2 | 96.9 | deg | extracted |
-| input-stage phase margin, low gain | as above | 71.6 | 74.1 | 84.2 | deg | extracted |
-| reference after a supply ramp | 0 V to vdd in 10 us, over its operating point | 1.00 | 1.00 | 1.00 | | schematic (beta_bias alone) |
-| reference settling | after the ramp, to within 2 % | 0 | 0 | 0 | us | schematic (beta_bias alone) |
-| gain-stage tail voltage | no input | 0.316 | 0.378 | 0.445 | V | extracted |
-| power | no input | 2.87 | 5.81 | 10.08 | mW | extracted |
-| output common-mode level | no input, outp and outn | 0.275 | 0.517 | 0.794 | V | model (sf_driver block run) |
-| output offset sigma | 30 copies of the gain stage and of the followers, fixed seed | 5.75 | 6.19 | 6.69 | mV | model |
-| dynamic range | see dynamic range | 13,686 | 21,592 | 27,636 | | model |
+| half-height width | 20 uA, 4 ns pulse | 3.956 | 3.975 | 3.983 | ns | extracted core |
+| pulse peak | 20 uA, 4 ns pulse | 82.79 | 113.4 | 146.5 | mV | extracted core |
+| pulse overshoot | 20 uA, 4 ns, over the level at 9 ns | 1.467 | 2.571 | 4.819 | % | extracted core |
+| pulse undershoot | 20 uA, 4 ns, below idle after the pulse | 2.759 | 4.343 | 8.440 | mV | extracted core |
+| transimpedance, high gain | 20 MHz | 72.38 | 75.00 | 77.06 | dBOhm | extracted core |
+| bandwidth, high gain | upper -3 dB point against 20 MHz | 400.6 | 464.2 | 470.8 | MHz | extracted core |
+| transimpedance, low gain | 20 MHz | 42.67 | 45.59 | 48.03 | dBOhm | extracted core |
+| gain step | high less low gain at 20 MHz | 28.28 | 29.41 | 29.71 | dB | extracted core |
+| bandwidth, low gain | upper -3 dB point against 20 MHz | 1,186 | 1,571 | 2,037 | MHz | extracted core |
+| low-gain pulse peak error | 500 uA, 4 ns, against the corner's low-gain transimpedance | -12.32 | -1.201 | 0.4052 | % | extracted core |
+| converter pole | inn over inp | 0.4353 | 0.5592 | 0.7400 | MHz | extracted core |
+| gain stage, high gain | 20 MHz | 2.866 | 3.227 | 3.709 |  | extracted core |
+| gain stage, low gain | 20 MHz | 1.253 | 1.413 | 1.637 |  | extracted core |
+| followers | 20 MHz | 0.7868 | 0.8644 | 0.8863 |  | extracted core |
+| follower pole | into 100 fF | 4,511 | 6,437 | 9,092 | MHz | model |
+| input-referred noise | 1 MHz to 1 GHz, over the 20 MHz transimpedance | 114.2 | 141.9 | 182.5 | nA rms | extracted core |
+| peaking, high gain | largest above 20 MHz | 0.007560 | 0.01529 | 0.02140 | dB | extracted core |
+| peaking, low gain | largest above 20 MHz | 0.02711 | 0.03898 | 0.05040 | dB | extracted core |
+| input-stage phase margin, high gain | double injection between tia and fb | 72.37 | 85.21 | 96.92 | deg | extracted core |
+| input-stage phase margin, low gain | double injection between tia and fb | 71.59 | 74.06 | 84.18 | deg | extracted core |
+| bias reference after a supply ramp | 0 V to vdd in 10 us, over its operating point, beta_bias alone | 1.000 | 1.000 | 1.000 |  | schematic |
+| bias reference settling | after the ramp, within 2 %, beta_bias alone | 0 | 0 | 0 | us | schematic |
+| gain-stage tail voltage | no input | 0.3158 | 0.3779 | 0.4453 | V | extracted core |
+| power | no input, tt |  | 5.809 |  | mW | extracted core |
+| mismatch yield | share of 30 fixed-seed samples kept, ss_cold and ss_hot | 1.000 |  | 1.000 |  | extracted core |
+| output offset sigma | 30 fixed-seed samples, ss_cold and ss_hot | 6.080 |  | 7.077 | mV | extracted core |
+| model's transimpedance less the transistors' | high gain, 20 MHz | 0.004998 | 0.005828 | 0.008337 | dB | model |
+| dynamic range | 10 % error current over rms input noise, times the gain ratio | 13,686 | 21,592 | 27,636 |  | model |
 
-The specification states power at tt alone (5.81 mW against 13 mW). The other corners come from the same idle bench. The output common-mode level falls to 0.275 V at ss_hot, so a comparator that takes this output must accept an input level that low.
+_Generated by scripts/render_results.py from the report and bench logs of `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) at commit b93ee14+changes._
+
+<!-- end characteristics -->
+
+The specification states power at tt alone. The supply current at every corner is given under idle levels.
+
+The specification states the noise limit on the schematic, which `make schematic-noise` runs at every corner.
+
+<!-- begin schematic-noise -->
+
+| corner | input-referred noise, schematic (nA rms) |
+|---|---|
+| tt | 151.0 |
+| ss_cold | 126.3 |
+| ss_hot | 146.5 |
+| ff_cold | 148.8 |
+| ff_hot | 187.1 |
+
+_Generated by scripts/render_results.py from the output of `make schematic-noise` (benches/characterisation.toml, schematic) at commit b93ee14+changes._
+
+<!-- end schematic-noise -->
 
 ### Mismatch
 
-The mismatch bench runs 30 fixed-seed samples at ss_cold and at ss_hot, in high gain, with no trim.
+The mismatch bench runs 30 fixed-seed samples at ss_cold and at ss_hot, in high gain, with no trim. A sample is kept when its transimpedance is 67 dBOhm or more and its output offset 50 mV or less. The offset sigma is the sample standard deviation of the 30 output offsets.
 
-| corner | samples kept | lowest transimpedance | largest offset | offset sigma | model's offset sigma |
+<!-- begin mismatch -->
+
+| corner | samples kept | lowest transimpedance (dBOhm) | largest offset (mV) | offset sigma (mV) | model's offset sigma (mV) |
 |---|---|---|---|---|---|
-| ss_cold | 30 of 30 | 76.71 dBOhm | 19.75 mV | 7.08 mV | 6.69 mV |
-| ss_hot | 30 of 30 | 75.55 dBOhm | 17.13 mV | 6.08 mV | 5.75 mV |
+| ss_cold | 30 of 30 | 76.71 | 19.75 | 7.08 | 6.69 |
+| ss_hot | 30 of 30 | 75.55 | 17.13 | 6.08 | 5.75 |
 
-A sample is kept when its transimpedance is 67 dBOhm or more and its output offset 50 mV or less. The converter takes inp and inn from vcm through resistors that carry no DC current, so the offset comes from the gain stage and the followers alone.
+_Generated by scripts/render_results.py from the bench logs of `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) at commit b93ee14+changes._
+
+<!-- end mismatch -->
+
+The converter takes inp and inn from vcm through resistors that carry no DC current, so the offset comes from the gain stage and the followers alone.
 
 ![Mismatch histogram](plots/mismatch.png)
 
+## Idle levels
+
+`make idle` settles the channel with no light in high gain and reads the levels at the end of a 3 us transient, on the extracted core.
+
+<!-- begin idle -->
+
+| corner | iin (V) | tia (V) | vcm (V) | output common mode (V) | supply current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.934 | 0.934 | 1.140 | 0.517 | 3.23 |
+| ss_cold | 0.882 | 0.882 | 1.079 | 0.362 | 1.77 |
+| ss_hot | 0.901 | 0.901 | 1.198 | 0.275 | 2.46 |
+| ff_cold | 0.942 | 0.942 | 1.075 | 0.794 | 4.65 |
+| ff_hot | 0.993 | 0.993 | 1.223 | 0.677 | 5.09 |
+
+_Generated by scripts/render_results.py from the output of `make idle` (benches/characterisation.toml, extracted core) at commit b93ee14+changes._
+
+<!-- end idle -->
+
+iin sits at the input stage's trip point, because no DC current flows in Rf. The photodiode's reverse bias is therefore its anode voltage below the iin level of the table, and you must choose the anode bias for the lowest level. The output common mode is the level at outp and outn, and the comparator that takes this output must accept an input as low as its minimum.
+
+## Start-up
+
+`make channel-startup` ramps the channel's supply from 0 V to vdd over 10 us, with gain_hi following the supply through its 1 kOhm and no light, on the extracted core. The start-up time is counted from the end of the ramp until both the output common mode (outp + outn)/2 and the differential output outp - outn stay within 5 mV of their values at the end of the 60 us run. A column reads 0 where the signal is already inside its band when the ramp ends.
+
+<!-- begin channel-startup -->
+
+| corner | common mode settled (us) | differential settled (us) | start-up time (us) |
+|---|---|---|---|
+| tt | 0.00 | 3.06 | 3.06 |
+| ss_cold | 1.63 | 5.72 | 5.72 |
+| ss_hot | 2.40 | 6.18 | 6.18 |
+| ff_cold | 0.00 | 0.24 | 0.24 |
+| ff_hot | 0.00 | 0.39 | 0.39 |
+
+_Generated by scripts/render_results.py from the output of `make channel-startup` (benches/characterisation.toml, extracted core) at commit b93ee14+changes._
+
+<!-- end channel-startup -->
+
+The bias reference alone settles well before the channel does (the start-up rows of the electrical characteristics). The channel's own time is set by the slow nodes that follow the bias, so wait for the start-up time before you trust the output.
+
+## Input range
+
+### High-gain linearity
+
+`make linearity` steps 4 ns pulses in high gain from 1 uA to 2 mA and finds the current at which the peak falls 10 % below the 20 MHz transimpedance times the current, on the extracted core. The model's figure from the dynamic range table is beside it.
+
+<!-- begin linearity -->
+
+| corner | current at -10 %, extracted core (uA) | model (uA) | model error (%) | peak error at 20 uA (%) | largest peak up to 2 mA (mV) |
+|---|---|---|---|---|---|
+| tt | 104.6 | 101.6 | -2.9 | +0.85 | 762 |
+| ss_cold | 67.5 | 66.7 | -1.2 | +2.74 | 600 |
+| ss_hot | 75.0 | 69.6 | -7.2 | +1.77 | 609 |
+| ff_cold | 110.3 | 108.4 | -1.7 | -0.54 | 662 |
+| ff_hot | 162.9 | 162.5 | -0.3 | -0.46 | 882 |
+
+_Generated by scripts/render_results.py from the runs of `make linearity` and the model's bench logs of `signoff run signoff/rx_channel.toml` at commit b93ee14+changes._
+
+<!-- end linearity -->
+
+The slow corners compress first, where the sink of outn's follower leaves saturation (design notes, section "Follower sink headroom"). A model error below zero means that the model's dynamic range is a conservative figure.
+
+### Low-gain input range
+
+`make lg-range` steps 4 ns pulses in low gain from 50 uA to 5 mA and compares each peak with the corner's 20 MHz low-gain transimpedance times the current, as the low-gain pulse row does at 500 uA. The low-gain input range is the largest current whose peak stays within 15 % of that product. It is read where the peak error first passes 15 % on the way up, interpolated linearly between the two steps around that point, on the extracted core.
+
+<!-- begin lg-range -->
+
+| corner | largest current within 15 % (uA) |
+|---|---|
+| tt | 1,523 |
+| ss_cold | 566 |
+| ss_hot | 1,021 |
+| ff_cold | 1,658 |
+| ff_hot | 2,641 |
+
+_Generated by scripts/render_results.py from the output of `make lg-range` (benches/characterisation.toml, extracted core) at commit b93ee14+changes._
+
+<!-- end lg-range -->
+
+Above the range the peak compresses further, so a larger return reads low by more than 15 % and must not be used for its amplitude.
+
+## Gain changes
+
+`make gain-blanking` toggles gain_hi while the channel is idle, from high to low gain at 200 ns and back at 1.2 us, through the fixture's 1 kOhm with 0.5 ns edges, on the extracted core. For each edge the bench prints the largest excursion of outp - outn from the new mode's idle level, with its sign, and the time from the middle of the edge until the output stays within 10 mV of that level.
+
+<!-- begin gain-blanking -->
+
+| corner | to low gain, excursion (mV) | to low gain, settled (ns) | to high gain, excursion (mV) | to high gain, settled (ns) |
+|---|---|---|---|---|
+| tt | -214 | 1.49 | 658 | 3.23 |
+| ss_cold | -195 | 2.19 | 542 | 3.65 |
+| ss_hot | -206 | 1.89 | 557 | 4.08 |
+| ff_cold | -196 | 1.32 | 587 | 2.16 |
+| ff_hot | -174 | 1.26 | 711 | 2.48 |
+
+_Generated by scripts/render_results.py from the output of `make gain-blanking` (benches/characterisation.toml, extracted core) at commit b93ee14+changes._
+
+<!-- end gain-blanking -->
+
+The return to high gain throws the larger glitch. Blank the comparator after every change of gain_hi for at least the longer settling time of the table, and change the gain only between returns.
+
+## Supply rejection
+
+`make psrr` puts 1 V of AC on vdd with no light in high gain and divides the differential output by the 20 MHz transimpedance, which gives the supply ripple referred to the input, on the extracted core. The last column gives the frequency of the worst value between 1 MHz and 1 GHz.
+
+<!-- begin psrr -->
+
+| corner | 1 MHz (uA/V) | 10 MHz (uA/V) | 100 MHz (uA/V) | 1 GHz (uA/V) | worst (uA/V) | at (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 93.7 | 122.9 | 152.4 | 181.9 | 306.1 | 479 |
+| ss_cold | 70.1 | 85.2 | 110.4 | 87.0 | 223.1 | 417 |
+| ss_hot | 73.5 | 88.9 | 113.9 | 74.9 | 203.4 | 363 |
+| ff_cold | 110.7 | 166.4 | 198.1 | 323.2 | 392.4 | 575 |
+| ff_hot | 112.3 | 163.8 | 199.4 | 274.8 | 374.8 | 501 |
+
+_Generated by scripts/render_results.py from the output of `make psrr` (benches/characterisation.toml, extracted core) at commit b93ee14+changes._
+
+<!-- end psrr -->
+
+A ripple of v volts on vdd acts as an input current of v times the figure in the table. Compare it with the input-referred noise to choose your decoupling, and keep the switching currents of other circuits off the channel's supply.
+
+## Overload recovery
+
+`make overload` drives a 1 mA, 4 ns pulse in high gain, about ten times the current at which the peak compresses by 10 % at tt, and times the output from the middle of the falling edge until it stays within 5 mV of its idle level, on the extracted core. It also prints inp - inn and the output at 300 ns, against their idle levels.
+
+<!-- begin overload -->
+
+| corner | recovery (ns) | output peak (mV) | undershoot (mV) | tia excursion (mV) | inp - inn at 300 ns (mV) | output at 300 ns (mV) |
+|---|---|---|---|---|---|---|
+| tt | 472 | 742 | 196 | 825 | -5.2 | -14.5 |
+| ss_cold | 543 | 585 | 328 | 699 | -5.3 | -16.8 |
+| ss_hot | 513 | 609 | 187 | 676 | -5.3 | -13.5 |
+| ff_cold | 403 | 655 | 118 | 998 | -4.2 | -12.3 |
+| ff_hot | 394 | 843 | 99 | 940 | -4.3 | -10.8 |
+
+_Generated by scripts/render_results.py from the output of `make overload` (benches/characterisation.toml, extracted core) at commit b93ee14+changes._
+
+<!-- end overload -->
+
+The input stage recovers within a few nanoseconds. The slow tail is the converter's stored charge. During the pulse inp charges Cs through Rs, so inp - inn is still negative at 300 ns. After an overload, allow the longest recovery of the table before you trust a return of a few millivolts.
+
 ## Model
 
-model/ predicts the channel from its blocks. The command bench model simulates each block alone at the corner, loaded by its next stage and biased from levels that beta_bias gives at that corner. From these runs it reads the input stage's gm, output resistance, Rf and capacitances, the converter's coupling, high-pass and low-pass, the gain stage's gain and pole, and the followers' gain and pole into 100 fF. Their cascade gives the transimpedance in both gains and the bandwidth. Noise is each block's own .noise density carried through the gains that follow it, offset is the sigma of 30 mismatched copies of each block, and the pulse peak comes from each block's linear response followed by its measured DC transfer.
+The channel model predicts the channel from its blocks. The command bench model simulates each block alone at the corner, loaded by its next stage and biased from levels that beta_bias gives at that corner. From these runs it reads the input stage's gm, output resistance, Rf and capacitances, the converter's coupling, high-pass and low-pass, the gain stage's gain and pole, and the followers' gain and pole into 100 fF. Their cascade gives the transimpedance in both gains and the bandwidth. Noise is each block's own .noise density carried through the gains that follow it, offset is the sigma of 30 mismatched copies of each block, and the pulse peak comes from each block's linear response followed by its measured DC transfer.
 
 The input stage follows the VCF expression. Its mid-band transimpedance is
 
@@ -108,81 +280,47 @@ The input stage follows the VCF expression. Its mid-band transimpedance is
 
 and the model extends it with the capacitances at iin and tia, the capacitance across Rf and a small lag of gm, which set its bandwidth. The bench also runs the whole channel at 20 MHz and prints tz_error_db, the model's high-gain transimpedance less the transistors'.
 
-| corner | model Tz (dBOhm) | transistors (dBOhm) | error (dB) | low-gain error (dB) | model bandwidth (MHz) | transistors (MHz) | model noise (nA) | transistors (nA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 75.004 | 74.998 | +0.006 | -0.028 | 456.7 | 464.2 | 139.0 | 141.9 |
-| ss_cold | 77.070 | 77.062 | +0.008 | -0.025 | 465.4 | 442.6 | 111.7 | 114.2 |
-| ss_hot | 75.745 | 75.738 | +0.008 | -0.023 | 419.2 | 400.6 | 131.8 | 134.6 |
-| ff_cold | 73.382 | 73.377 | +0.005 | -0.035 | 448.0 | 470.8 | 142.0 | 144.4 |
-| ff_hot | 72.385 | 72.379 | +0.006 | -0.029 | 403.4 | 424.1 | 179.8 | 182.5 |
+<!-- begin model -->
 
-The specification holds the model to within 1 dB of the transistors on mid-band transimpedance, and it is within 0.01 dB at every corner. Bandwidth agrees within 5 %. The model's noise reads 2 to 3 nA low. It leaves out the bias network, which the noise breakdown puts at 11.8 nA of the 151 nA schematic total at tt, and it carries the gain stage and the followers as single poles. Note that the input stage alone reads about 13 % high in bandwidth on the model at tt, and that errors of the two signs largely cancel in the cascade.
+| corner | model Tz (dBOhm) | transistors (dBOhm) | error (dB) | low-gain error (dB) | model bandwidth (MHz) | transistors (MHz) | bandwidth error (%) | model noise (nA) | transistors (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 75.004 | 74.998 | +0.006 | -0.028 | 456.7 | 464.2 | -1.62 | 139.0 | 141.9 |
+| ss_cold | 77.070 | 77.062 | +0.008 | -0.025 | 465.4 | 442.6 | +5.16 | 111.7 | 114.2 |
+| ss_hot | 75.745 | 75.737 | +0.008 | -0.023 | 419.2 | 400.6 | +4.66 | 131.8 | 134.6 |
+| ff_cold | 73.382 | 73.377 | +0.005 | -0.035 | 448.0 | 470.8 | -4.83 | 142.0 | 144.4 |
+| ff_hot | 72.385 | 72.379 | +0.006 | -0.029 | 403.4 | 424.1 | -4.89 | 179.8 | 182.5 |
+
+Over the corners the model's largest difference from the transistors is +0.008 dB of transimpedance at ss_cold, +5.16 % of bandwidth at ss_cold and -2.9 nA of noise at tt.
+
+_Generated by scripts/render_results.py from the bench logs of `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) at commit b93ee14+changes._
+
+<!-- end model -->
+
+The specification holds the model to within 1 dB of the transistors on mid-band transimpedance. The model's noise leaves out the bias network, whose share the design notes give (section "Noise breakdown"), and it carries the gain stage and the followers as single poles.
 
 To run the model at one corner, use `signoff sim signoff/rx_channel.toml model --corner tt`.
 
 ### Dynamic range
 
-Dynamic range is the largest high-gain pulse current, where the peak of a 4 ns pulse falls 10 % below the 20 MHz transimpedance times the current, over the rms input noise, times the high-gain to low-gain ratio of the transistor channel at 20 MHz.
+Dynamic range is the largest high-gain pulse current, where the peak of a 4 ns pulse falls 10 % below the 20 MHz transimpedance times the current, over the rms input noise, times the high-gain to low-gain ratio of the transistor channel at 20 MHz. The stretch goal is 5,000 at every corner.
 
-| corner | current at 10 % error (model) | rms input noise (model) | gain ratio (transistors) | dynamic range |
+<!-- begin dynamic-range -->
+
+| corner | current at 10 % error, model (uA) | rms input noise, model (nA) | gain ratio, transistors (dB) | dynamic range |
 |---|---|---|---|---|
-| tt | 101.6 uA | 139.0 nA | 29.41 dB | 21,592 |
-| ss_cold | 66.7 uA | 111.7 nA | 29.03 dB | 16,886 |
-| ss_hot | 69.6 uA | 131.8 nA | 28.28 dB | 13,686 |
-| ff_cold | 108.4 uA | 142.0 nA | 29.12 dB | 21,800 |
-| ff_hot | 162.5 uA | 179.8 nA | 29.71 dB | 27,636 |
+| tt | 101.6 | 139.0 | 29.41 | 21,592 |
+| ss_cold | 66.7 | 111.7 | 29.03 | 16,886 |
+| ss_hot | 69.6 | 131.8 | 28.28 | 13,686 |
+| ff_cold | 108.4 | 142.0 | 29.12 | 21,800 |
+| ff_hot | 162.5 | 179.8 | 29.71 | 27,636 |
 
-The stretch goal of 5,000 is met at every corner, with 13,686 at ss_hot the lowest.
+_Generated by scripts/render_results.py from the bench logs of `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) at commit b93ee14+changes._
 
-## Characterisation
-
-These benches measure what the specification has no row for. They run through make targets, one corner at a time, and are not part of the sign-off. The design notes list their decks and method in full.
-
-### Supply rejection
-
-`make psrr` puts 1 V of AC on vdd with no light in high gain and divides the differential output by the transimpedance at the same frequency, on the extracted core.
-
-| corner | 1 MHz | 10 MHz | 100 MHz | rms input noise | ripple equal to the noise |
-|---|---|---|---|---|---|
-| tt | 125.1 uA/V | 123.4 uA/V | 153.4 uA/V | 141.9 nA | 0.93 mV |
-| ss_cold | 87.1 uA/V | 85.6 uA/V | 110.7 uA/V | 114.2 nA | 1.03 mV |
-| ss_hot | 89.5 uA/V | 89.2 uA/V | 114.5 uA/V | 134.6 nA | 1.18 mV |
-| ff_cold | 170.2 uA/V | 167.4 uA/V | 200.1 uA/V | 144.4 nA | 0.72 mV |
-| ff_hot | 167.1 uA/V | 164.7 uA/V | 202.1 uA/V | 182.5 nA | 0.90 mV |
-
-The worst value is at 100 MHz at every corner. A sine on vdd whose amplitude is under 0.72 mV anywhere from 1 to 100 MHz stays below the rms input noise at every corner, so you must decouple the channel's supply well and keep switching currents of other circuits off it.
-
-### Overload recovery
-
-`make overload` drives a 1 mA, 4 ns pulse in high gain, about ten times the current at which the peak compresses by 10 % at tt (model), and times the output from the middle of the falling edge until it stays within 5 mV of its idle level, on the extracted core.
-
-| corner | recovery | output peak | undershoot | tia excursion |
-|---|---|---|---|---|
-| tt | 472 ns | 742 mV | 196 mV | 825 mV |
-| ss_cold | 543 ns | 585 mV | 328 mV | 699 mV |
-| ss_hot | 513 ns | 609 mV | 187 mV | 676 mV |
-| ff_cold | 403 ns | 655 mV | 118 mV | 998 mV |
-| ff_hot | 394 ns | 843 mV | 99 mV | 940 mV |
-
-The input stage recovers within a few nanoseconds. The slow tail is the converter's stored charge: during the pulse inp charges Cs through Rs, and inp - inn is still -5.2 mV at 300 ns at tt. After an overload, allow 550 ns before you trust a return of a few millivolts.
-
-### High-gain linearity
-
-`make linearity` steps 4 ns pulses in high gain from 1 uA to 2 mA and finds the current at which the peak falls 10 % below the 20 MHz transimpedance times the current, on the extracted core. The model's figure from the dynamic range table is beside it.
-
-| corner | current at -10 % (extracted) | model | model error | peak error at 20 uA | largest peak up to 2 mA |
-|---|---|---|---|---|---|
-| tt | 104.6 uA | 101.6 uA | -2.9 % | +0.85 % | 762 mV |
-| ss_cold | 67.5 uA | 66.7 uA | -1.2 % | +2.74 % | 600 mV |
-| ss_hot | 75.0 uA | 69.6 uA | -7.3 % | +1.77 % | 609 mV |
-| ff_cold | 110.3 uA | 108.4 uA | -1.7 % | -0.54 % | 662 mV |
-| ff_hot | 162.9 uA | 162.5 uA | -0.3 % | -0.46 % | 882 mV |
-
-The slow corners compress first. At ss_cold the -10 % point falls just after the sink of outn's follower leaves saturation, which the design notes place at a 379 mV output peak. The model errs low at every corner, so its dynamic range is a conservative figure. With the transistors' current in place of the model's, the dynamic range at ss_hot would read about 14,750.
+<!-- end dynamic-range -->
 
 ## Plots
 
-Each plot is drawn by scripts/datasheet_plots.py from simulation on the extracted core, and `make datasheet` draws them again.
+Each plot is drawn from simulation on the extracted core, and `make datasheet` draws them again.
 
 ![AC response](plots/ac_response.png)
 
@@ -196,29 +334,35 @@ Each plot is drawn by scripts/datasheet_plots.py from simulation on the extracte
 
 ![Layout](rx_core_layout.png)
 
-The layout picture is drawn by scripts/layout_png.py from the GDS that layout/rx_core.py writes (`make layout-png`). The core measures 124.2 by 57.0 um.
+`make layout-png` draws the layout picture from the GDS that `make layout` writes.
+
+## Schematic symbol
+
+The xschem symbol rx_channel.sym sits beside the channel's netlists in cells/, with iin and gain_hi as inputs, outp and outn as outputs and vdd and vss as supply pins. Its pins follow the order of the rx_channel subcircuit, and it is netlisted as one instance line, so your testbench must include the netlists of rx_channel and of the blocks that it calls. The project's tests netlist a schematic that places it, with the PDK's xschemrc.
 
 ## Port from the published circuit
 
-The channel is ported from the VCF-TIA of "CMOS Integrated Circuits for Various Optical Applications", section 2.2.2, built in a 0.18 um CMOS process. That circuit has the same chain: the VCF input stage, a low-pass filter for single-to-differential conversion, a differential gain stage and an output buffer. The changes, with the findings of the design review (doc/design_review.rst) that drove them, are listed below.
+The channel is ported from the VCF-TIA of "CMOS Integrated Circuits for Various Optical Applications", section 2.2.2, built in a 0.18 um CMOS process. That circuit has the same chain: the VCF input stage, a low-pass filter for single-to-differential conversion, a differential gain stage and an output buffer. The changes are listed below, with the findings of the design review of the channel plan that drove them.
 
 | change | reason |
 |---|---|
 | Mp1 is a pfet_01v8_lvt at L = 0.35 um, the shortest modelled | keeps Vsg overdrive at ss_cold and 1.62 V |
-| Cc couples tia to the pair, and Rb biases both pair inputs from vcm, a replica Vgs plus an IR drop | the inverter's trip point no longer sets the pair's tail, which fell to 0.03 to 0.18 V at ss_cold (DR-1) |
-| low gain is budgeted with the full VCF expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted | Rf alone near 100 ohm made the transimpedance change sign between corners (DR-2) |
-| two gains from one switch in an isolated p-well over deep n-well, in place of four NMOS switches with series resistors | a switch with its body at vss had kilohms of Ron at mid-rail at ss_cold, and one sized down to 10 ohm loaded iin and tia with 0.2 to 0.5 pF (DR-3); the automatic gain control loop comes later |
-| the noise bench divides rms output noise by the 20 MHz transimpedance | inoise_total would have read about twice the specification's figure (DR-4) |
-| Rf of 2.5 kOhm with a gain stage of 3.2 | at ff_cold a lower Rf put the transimpedance under 72 dBOhm (DR-5) |
+| Cc couples tia to the pair, and Rb biases both pair inputs from vcm, a replica Vgs plus an IR drop | the review found no DC window between the inverter's trip point and the pair's tail, which fell under its 0.2 V limit at ss_cold |
+| low gain is budgeted with the full VCF expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted | the review found that Rf alone near 100 ohm made the low-gain transimpedance change sign between corners |
+| two gains from one switch in an isolated p-well over deep n-well, in place of four NMOS switches with series resistors | the review found that a switch with its body at vss had kilohms of Ron at mid-rail at ss_cold, and that one sized for low Ron loaded iin and tia with too much capacitance; the automatic gain control loop comes later |
+| the noise bench divides rms output noise by the 20 MHz transimpedance | the review found that ngspice's input noise, which divides by the transimpedance at each frequency, would overstate the specification's figure |
+| Rf of 2.5 kOhm with a gain stage of about 3.2 | the review found the high-gain transimpedance under the plan's floor at ff_cold with a lower Rf |
 | source followers into 100 fF replace the 50 ohm output buffer | the load is an on-chip comparator, not a measurement instrument |
-| the pair runs at W/L of 20 | a weak-inversion pair compressed by 10 % at 13 uA and would have cut the dynamic range to about 3,100 (DR-7) |
+| the pair runs at W/L of 20 | the review found that a weak-inversion pair would compress early and cut the dynamic range under its goal |
 | a beta-multiplier reference with start-up gives every bias | the channel biases itself, and vcm tracks the pair's Vgs over process and temperature |
 
-Two findings are still open. DR-6, the per-device noise budget, misses 20 % on the input devices and on the followers, although the total stays under the 250 nA limit. DR-3's comparison of bandwidth with and without the switch is taken on the schematic and misses its 5 % band. doc/design_review.rst gives both in full.
+Two findings of the review are still open. The per-device noise budget misses its 20 % band on the input devices and on the followers, although the total stays under the 250 nA limit. The comparison of bandwidth with and without the switch can be taken only on the schematic and misses its 5 % band. The design review of the channel plan gives both in full.
 
 ## Integration
 
-- Tie gain_hi to vdd or vss, or drive it from static logic. It reaches the switch gate through an inverter, and no gain change is specified while a pulse is present.
-- Keep outp and outn loads near 100 fF each. A larger load lowers the followers' pole, which the model puts at 4.5 GHz at ss_hot.
-- Decouple vdd as the supply rejection above requires.
-- After a high-gain overload, the output returns within 5 mV in 550 ns or less.
+- Bias the photodiode's anode for the lowest iin level under idle levels.
+- Tie gain_hi to vdd or vss, or drive it from static logic, and blank the comparator after each change as gain changes describe.
+- Keep outp and outn loads near 100 fF each. A larger load lowers the followers' pole (electrical characteristics), and the comparator must accept the lowest output common mode under idle levels.
+- Wait for the start-up time after the supply comes up.
+- Decouple vdd as supply rejection describes.
+- After a high-gain overload, allow the longest recovery under overload recovery.
