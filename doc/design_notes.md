@@ -166,3 +166,39 @@ The slow corners compress first. At ss_cold the output peaks at 433 mV at the -1
 ### Datasheet plots
 
 The plots in doc/plots/ are drawn by scripts/datasheet_plots.py (`make datasheet`) from the extracted core. It runs the waveform benches wave_ac, wave_pulse_hg, wave_pulse_lg and wave_noise and the linearity bench of benches/characterisation.toml at every corner, and `signoff sim signoff/rx_channel.toml mismatch --samples 30` at ss_cold and at ss_hot, and it prints each command that it used. Each plot names its run in its caption. The noise plot shows tt and the corner with the largest in_rms_na, which is ff_hot (182 nA rms against 142 nA at tt). The mismatch histograms read the offset_mv and tz_dbohm that each sample prints in its run.log, because spec/values.csv holds only the row's yield.
+
+## Integration benches
+
+The benches below measure what an integrator needs beyond the specification's rows. Each has a make target that runs `signoff sim benches/characterisation.toml BENCH --corner CORNER` once for every corner on the extracted core, as the other characterisation targets do, and `make docs` renders the datasheet's tables from their output. The figures are kept in the datasheet alone.
+
+### Idle levels
+
+The idle bench now prints iin_v, supply_ma and out_cm_v beside its own figures, read at the last point of its 3 us transient with no light, as its other figures are. `make idle` runs it under the same name in benches/characterisation.toml. iin and tia read the same level, because Rf carries no DC current. The datasheet's output common-mode level came from the model's sf_driver block run before, and now comes from the transistor channel.
+
+### Low-gain input range
+
+benches/lg_range.sp (`make lg-range`) reads the low-gain transimpedance at 20 MHz, then steps 4 ns pulses in low gain from 50 uA to 5 mA inside one deck, 100 uA apart up to 1 mA and 200 to 1000 uA apart above. At each step it takes the peak of outp - outn above its starting level and the peak error as benches/meas/peakerror.inc defines it, and it writes both to lg_range.dat in its run folder. The range is the current at which the error first passes 15 % in either direction, interpolated linearly between that step and the one before it. The deck prints an error in place of lg_range_ua if the first step is already outside 15 % or if the last step is still inside. It also prints the error at 500 uA, which equals the low-gain pulse row of the sign-off at every corner. At ss_cold the range ends close to the row's 500 uA.
+
+### Channel start-up
+
+benches/channel_startup.sp (`make channel-startup`) ramps the channel's supply from 0 V over 10 us through its own source, with gain_hi tied to the ramp through the fixture's 1 kOhm, because the fixture's vdd source is fixed. The fixture's source is left driving nothing. The run lasts 60 us with a 10 ns step. The final values are those of the last point. For the output common mode and the differential output, the deck finds the last time after the end of the ramp at which the signal leaves a band of 5 mV around its final value, and prints the later of the two as startup_us. It prints an error if either signal is outside its band after 45 us, so a run that has not settled gives no time. At tt and at the fast corners the common mode is already inside its band when the ramp ends. The differential output settles last at every corner. A copy of the deck at ss_hot with probes on the inner nodes (`signoff sim`, not kept) shows why. When the ramp ends vbp is still settling behind its 500 kOhm filter, so Mp4's current and the level of tia drift for some microseconds. Cc passes that drift to inp faster than Rs and Cs pass it to inn, so the converter turns it into a differential signal, which the gain stage amplifies.
+
+### Gain-pin blanking
+
+benches/gain_blanking.sp (`make gain-blanking`) holds the channel idle and drives gain_hi through the fixture's 1 kOhm from a pulse source with 0.5 ns edges, falling at 200 ns and rising at 1.2 us, and runs to 2.2 us with a 20 ps step limit. The idle level of low gain is read just before the rising edge, and that of high gain at the end of the run. After each edge the deck takes the largest excursion of outp - outn from the new mode's level, with its sign, and the last time at which the output leaves a band of 10 mV around that level, counted from the middle of the edge. It prints an error if the output is outside the band in the last 200 ns of a window. The return to high gain throws the larger glitch at every corner. No run has separated its cause between the switch's gate charge and the change of the input stage's loop.
+
+### Overload tail
+
+The overload bench now prints inp - inn and the output at 300 ns (converter_300ns_mv and output_300ns_mv), each against its own idle level, so the tail that the note on overload recovery describes comes from a kept run at every corner.
+
+### Noise on the schematic
+
+`make schematic-noise` runs the noise bench, under the name schematic_noise, with `--schematic` at every corner. The datasheet's schematic noise figures came from `signoff sim` runs that were not kept before.
+
+### Results tables
+
+scripts/render_results.py (`make docs`) renders the results tables of the README and the datasheet between marker lines, and writes under each table the script, the run and the commit it was rendered at, with +changes where the work tree differed from the commit. It formats what the runs printed and judges nothing. report.json gives each row's worst value, its corner and its limit, and the row's values at every corner come from spec/values.csv of the same run, because the report holds only the worst value and the extremes. The script fails if the report's figure is not among those values. Figures that no row judges come from the same run's bench logs, and the offset sigma of the mismatch table is the sample standard deviation of the 30 offsets, as the model computes its own. The characterisation tables come from the output that each make target keeps in build/characterisation/, and the high-gain linearity table from the runs of `make linearity`. The source of a figure is read from the run: a command bench is the model, and a deck ran on the extraction when its run's cells.spice holds Magic's rx_core. A row that the project adds later appears with the about text of its [[spec]] entry, and a line in the script's table of rows gives it the datasheet's words. The script fails on a missing report, value or figure, on a value that is not a number, and on a corner that printed an error.
+
+### Schematic symbol
+
+cells/rx_channel.sym carries spice_primitive, so xschem writes one instance line for the channel and no subcircuit of its own. Without it xschem looks for rx_channel.sch, finds none, and writes an empty rx_channel subcircuit that would replace the real netlist. tests/test_xschem_symbol.py netlists tests/cases/rx_channel_place.sch with the PDK's xschemrc and checks the instance's nets against the port order of the rx_channel subcircuit, and it fails if xschem is missing.
