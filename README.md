@@ -106,7 +106,7 @@ make test    # installs what is missing, then runs the project's tests
 
 The tests include a netlist of the channel's xschem symbol, so they need xschem and the PDK's xschemrc under $PDK_ROOT.
 
-`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` measures the supply rejection, referred to the input, at every corner on the extracted core. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. `make idle`, `make lg-range`, `make channel-startup` and `make gain-blanking` (or `make integration` for all four) measure the idle levels, the low-gain input range, the channel's start-up after a supply ramp and the glitch of a gain change at every corner, and `make schematic-noise` runs the noise bench on the schematic at every corner. These targets run the benches of benches/characterisation.toml outside the sign-off, one corner for each `signoff sim` call, and keep each bench's output in build/characterisation/. `make docs` renders the results tables of this README and of the datasheet from the last sign-off reports and those outputs, and fails if any of them is missing. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
+`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` measures the supply rejection, referred to the input, at every corner on the extracted core. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. `make idle`, `make lg-range`, `make channel-startup` and `make gain-blanking` (or `make integration` for all four) measure the idle levels, the low-gain input range, the channel's start-up after a supply ramp and the glitch of a gain change at every corner, and `make schematic-noise` runs the noise bench on the schematic at every corner. Every characterisation target runs benches of benches/characterisation.toml outside the sign-off. All but `make linearity` call `signoff sim` once for each corner and keep the output in build/characterisation/, and doc/design_notes.md describes their decks. `make docs` renders the results tables of this README and of the datasheet from the last sign-off reports and those outputs, and fails if any of them is missing. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
 
 ## Benches
 
