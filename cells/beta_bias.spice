@@ -8,10 +8,12 @@ xm1 drain1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
 xm2 drain2 gate_n source2 vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22 $ eight times xm1, 80 mV across xr1
 xr1 source2 vss vss sky130_fd_pr__res_high_po w=1 l=48.6 $ 16 kOhm for 5 uA at tt
-xm3 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps gate_p 0.7 V above vss at ss_cold
-xm4 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm3
+* The gate_p mirror is wide for its current, so that xm13 keeps 0.1 V over Vdsat at ss, 1.62 V, 85 C with
+* low resistors. At half the width it kept 37 mV there.
+xm3 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt keeps gate_p 0.7 V above vss at ss_cold
+xm4 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xm3
 
 * Hold both drains at one level
 * The cascode gates sit on vbn, about 0.2 V above gate_n. Without the cascodes the drain of xm2
@@ -33,8 +35,8 @@ xm7 gate_p sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls gate_p down, off once the core runs
 
 * Mirror into vbn
-xm8 vbn gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8
-+ ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight times xm3
+xm8 vbn gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16
++ ad=9.28 as=10.44 pd=68.64 ps=77.22 $ eight times xm3
 xm9 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4.08 l=1 nf=1
 + ad=1.183 as=1.183 pd=8.74 ps=8.74 $ trimmed for 300 uA in the 30 um tail at 0.4 V
 xc1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
@@ -56,8 +58,8 @@ xr3 reference_gate vbp vss sky130_fd_pr__res_high_po w=0.69 l=1060 $ 500 kOhm
 xc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * Replicate the gain-stage pair
-xm13 vcm gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=6
-+ ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 7.5 times xm3, 37.5 uA
+xm13 vcm gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=12
++ ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 7.5 times xm3, 37.5 uA
 xm14 vcm vcm replica vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the gain-stage pair at its density, source raised as the pair's
 xr2 replica vss vss sky130_fd_pr__res_high_po w=1 l=31 $ 10 kOhm, 0.31 V at ss_cold and rising with temperature
