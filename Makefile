@@ -4,13 +4,17 @@ CONFIG := signoff/rx_channel.toml
 CHARACTERISATION := benches/characterisation.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RESULTS := build/characterisation
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low sf_cold sf_hot fs_cold fs_hot
+CROSSED_BENCHES := ac loop pulse_hg pulse_lg idle startup op
+OP_RUNS := build/op
 NOISE_RUNS := build/signoff/rx_channel_char.sim.noise_breakdown/spec/noise_breakdown
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # first Python with the klayout module; make layout installs one into the venv if none has it
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
-.PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet
+.PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet op op-runs crossed
 
 all: main
 
@@ -63,14 +67,15 @@ layout-png: layout
 	$$python scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
 
 # Simulate one characterisation bench and tabulate its figures
-# $(1) bench, $(2) corners, $(3) signoff sim options, $(4) figures. Each corner runs in its own
-# signoff sim, because one call with several corners simulates them all at once.
+# $(1) bench, $(2) corners, $(3) signoff sim options, $(4) figures, $(5) configuration if not
+# $(CHARACTERISATION). Each corner runs in its own signoff sim, because one call with several
+# corners simulates them all at once.
 define characterise
 @mkdir -p $(RESULTS)
 @rm -f $(RESULTS)/$(1).txt $(RESULTS)/$(1).failed
 @for corner in $(2); do \
-    echo "signoff sim $(CHARACTERISATION) $(1) --corner $$corner $(3)"; \
-    { signoff sim $(CHARACTERISATION) $(1) --corner $$corner $(3) || touch $(RESULTS)/$(1).failed; } | tee -a $(RESULTS)/$(1).txt; \
+    echo "signoff sim $(or $(5),$(CHARACTERISATION)) $(1) --corner $$corner $(3)"; \
+    { signoff sim $(or $(5),$(CHARACTERISATION)) $(1) --corner $$corner $(3) || touch $(RESULTS)/$(1).failed; } | tee -a $(RESULTS)/$(1).txt; \
 done
 @$(PYTHON) scripts/bench_table.py $(RESULTS)/$(1).txt $(1) $(4) --corners "$(2)"
 @test ! -e $(RESULTS)/$(1).failed
@@ -105,3 +110,35 @@ linearity: setup layout
 datasheet: setup layout
 	$(PYTHON) scripts/datasheet_plots.py
 	@$(MAKE) --no-print-directory layout-png
+
+# Measure device margins at every locked and crossed corner and write their tables into the design notes
+# benches/crossed.toml includes the sign-off configuration, so its locked corners are the sign-off's own.
+# The tables are written even when a corner misses, and the target fails after them.
+op: setup layout
+	@rm -f $(RESULTS)/op.missed
+	@$(MAKE) --no-print-directory op-runs || touch $(RESULTS)/op.missed
+	$(PYTHON) scripts/margin_table.py $(RESULTS)/op.txt $(OP_RUNS) doc/design_notes.md --corners "$(CORNERS)" --crossed "$(CROSSED_CORNERS)"
+	@test ! -e $(RESULTS)/op.missed
+
+op-runs:
+	$(call characterise,op,$(CORNERS) $(CROSSED_CORNERS),--out $(OP_RUNS)/$$corner,margin_mv out_cm_v swing_mv,$(CROSSED))
+
+# Run each block's benches at the crossed corners and list the rows that were not met
+# Every bench runs even when one fails, and the target fails at the end.
+CROSSED_FIGURES_ac := tz_hg_dbohm bw_hg_mhz peaking_hg_db tz_lg_dbohm peaking_lg_db gain_step_db s2d_pole_mhz gain_stage_hg follower_gain
+CROSSED_FIGURES_loop := pm_hg_deg pm_lg_deg
+CROSSED_FIGURES_pulse_hg := width_ns peak_mv overshoot_pct tia_overshoot_pct
+CROSSED_FIGURES_pulse_lg := peak_error_pct
+CROSSED_FIGURES_idle := power_mw tail_v tia_v vcm_v
+CROSSED_FIGURES_startup := iref_ratio settle_us
+CROSSED_FIGURES_op := margin_mv out_cm_v swing_mv
+
+crossed crossed-%: RESULTS := build/crossed
+crossed: setup layout
+	@status=0; $(MAKE) --no-print-directory -k $(addprefix crossed-,$(CROSSED_BENCHES)) || status=1; \
+	echo "Rows not met at the crossed corners, as signoff sim printed them:"; \
+	grep -h "^row " $(addprefix $(RESULTS)/,$(addsuffix .txt,$(CROSSED_BENCHES))) | grep -v "^row [a-z_]*, met " || echo "none"; \
+	exit $$status
+
+crossed-%:
+	$(call characterise,$*,$(CROSSED_CORNERS),--out build/crossed/$*/$$corner,$(CROSSED_FIGURES_$*),$(CROSSED))
