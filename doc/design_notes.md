@@ -166,3 +166,198 @@ The slow corners compress first. At ss_cold the output peaks at 433 mV at the -1
 ### Datasheet plots
 
 The plots in doc/plots/ are drawn by scripts/datasheet_plots.py (`make datasheet`) from the extracted core. It runs the waveform benches wave_ac, wave_pulse_hg, wave_pulse_lg and wave_noise and the linearity bench of benches/characterisation.toml at every corner, and `signoff sim signoff/rx_channel.toml mismatch --samples 30` at ss_cold and at ss_hot, and it prints each command that it used. Each plot names its run in its caption. The noise plot shows tt and the corner with the largest in_rms_na, which is ff_hot (182 nA rms against 142 nA at tt). The mismatch histograms read the offset_mv and tz_dbohm that each sample prints in its run.log, because spec/values.csv holds only the row's yield.
+
+## Device margins
+
+The op bench (benches/op.sp) runs the channel in high gain with no light for 3 us, as the idle bench does, and lists the Vds and Vdsat of every MOS device at the last point with ngspice's `show` command. The bench fails if any level of the signal path or the bias moved by more than 1 mV in the last microsecond. scripts/device_margins.py, which the sign-off command runs after the deck, finds each listed device in the run's netlists (run.sp and cells.spice), decides whether it is meant to be saturated, and prints margin_mv, the least |Vds| - |Vdsat| over those devices, with the name of the device that sets it. It also writes margins.csv in the run folder. The row device_margin, a goal of the project's own, holds margin_mv to 50 mV or more at every corner.
+
+The extraction renumbers the core's devices one finger each, so the script identifies the core's devices by the net on their gate and their type. The other blocks keep their schematic names. A device that matches no entry below fails the run, so a new device needs an entry before the bench passes again.
+
+| block | devices | found by | counted |
+|---|---|---|---|
+| rx_core | Mp1, Mn2 | gate on iin, PMOS or NMOS | yes |
+| rx_core | Mn3 | gate on gate3 | yes |
+| rx_core | Mp4 | gate on vbp | yes |
+| rx_core | Msw, Mbs, Mbg, Mpg, Mng | gate on swgate or gain_hi | no, switches and their driver |
+| any | dummies and MOS capacitors | drain and source on one net | no |
+| gain_stage | xm1, xm2 (pair), xm3 (tail) | name | yes |
+| gain_stage | xm4, xm5 | name | no, shunt switches, off in high gain |
+| sf_driver | xm1 to xm4 | name | yes |
+| beta_bias | xm1 to xm5, xm8 to xm11, xm13, xm14, xm1c, xm2c | name | yes |
+| beta_bias | xm6, xm6b, xm7 | name | no, the start-up's pull-down sits in triode and its kick is off while the core runs |
+| beta_bias | xm12 | name | no, see below |
+
+Note that Mp1 is found by its gate and type alone, so the script does not depend on the net that its source is on.
+
+The bench also prints the output common mode (out_cm_v, the mean of outp and outn at idle) and the differential swing (swing_mv). The swing is twice the lower sink's margin, which is the differential output at which the falling output's sink reaches Vdsat while the other output rises by the same amount. The rising follower's drain is on vdd, so it stays saturated. A copy of the pulse_hg deck that also printed the lowest outn (`signoff sim` at ss_hot with `--at iamp=20u,30u,35u,40u,45u,50u`, extracted core, not kept) confirms the definition. At 40 uA outn fell to 0.287 V against the sinks' Vdsat of 0.286 V, and the differential output peaked at 270.1 mV, where the op bench prints a swing of 270.5 mV.
+
+### Follower sinks in triode at ss_hot
+
+With nfet_01v8 followers of W 20, outp and outn idled at 0.275 V at ss_hot, and the sinks ran at a Vds of 0.274 V against a Vdsat of 0.285 V, 10.8 mV into triode. The follower gain fell to 0.787 there, against 0.85 to 0.89 at the other corners. The sinks' Vdsat is set by vbn, which the gain-stage tail shares, so only a higher output level can mend it. The followers are now nfet_01v8_lvt of W 40, nf 8, at the same current, and their Vgs is about 0.15 V lower. lvt alone at W 20 gave the sinks 88 mV at ss_hot but only 15 mV at ss, 1.62 V, 85 C with low resistors (ss_hot_rc_low in the crossed corners), where the bias current is highest, and W 40 raised that to 72 mV (66.6 mV with the bias change below). At ss, 1.62 V, 125 C, outside the specification's range, the outputs now idle at 0.389 V against 0.245 V before, and the sinks keep 65.7 mV.
+
+The table compares the project before and after both changes, the driver here and the bias mirror below, at the locked corners (op and ac benches, `signoff sim signoff/rx_channel.toml BENCH --corner CORNER`, extracted core). The figures before come from a copy of the project at the commit before them.
+
+| corner | output common mode before | after | sink margin before | after | follower gain before | after | bandwidth before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.517 V | 0.673 V | 272 mV | 427 mV | 0.864 | 0.885 | 464 MHz | 449 MHz |
+| ss_cold | 0.362 V | 0.498 V | 184 mV | 321 mV | 0.847 | 0.875 | 443 MHz | 431 MHz |
+| ss_hot | 0.275 V | 0.422 V | -11 mV | 135 mV | 0.787 | 0.866 | 401 MHz | 391 MHz |
+| ff_cold | 0.794 V | 0.926 V | 598 mV | 729 mV | 0.886 | 0.896 | 471 MHz | 457 MHz |
+| ff_hot | 0.677 V | 0.845 V | 359 mV | 525 mV | 0.875 | 0.892 | 424 MHz | 413 MHz |
+
+The wider followers add gate capacitance to the gain-stage outputs, which costs 10 to 15 MHz of high-gain bandwidth. Their larger gm lowers the noise, and the rows that the change could move stay met with the changed bias below. `signoff sim signoff/rx_channel.toml noise` reads 137.4 nA at tt and 176.7 nA at ff_hot, against 141.9 and 182.5 nA before. pulse_lg reads -12.2 % at ss_cold and within 4.0 % elsewhere. Power at tt is 5.87 mW. Mismatch keeps 30 of 30 samples at ss_cold and ss_hot, with the largest offset 17.9 mV and an offset sigma of 7.9 mV at ss_cold (7.1 mV before). The model agrees with the transistors within 0.009 dB at every corner, and its dynamic range is 16,636 or more (16,636 at ss_hot, 13,686 before), because the 10 % error current rose from 69.6 to 77.1 uA there.
+
+### Replica source at the crossed corners
+
+beta_bias's replica source xm13 kept only 37 mV at ss_hot_rc_low and 42 mV at fs_hot (crossed corners, both at 1.62 V and 85 C). Its Vdsat follows the density of the gate_p mirror, which it shares with xm3, xm4 and xm8. All four are now twice as wide at the same length, so their ratios and currents are unchanged, and xm13 keeps 115 mV at ss_hot_rc_low and 118 mV at fs_hot. The change moved vcm by at most 7 mV and the gain-stage tail by 6 mV (0.310 V at ss_cold), and the start-up bench still reads an iref_ratio of 1.00 and a settling time of 0 us at every locked corner. The planted start-up fault still fails startup_level at tt and ss_cold, as before the change.
+
+### Level shift xm12
+
+xm12 holds xm11's drain near the drain of Mp4, so that the 15 to 1 mirror into the input stage sees one Vds. Its gate is on vss, and its source and well are on xm11's drain, so its Vsg sets that level in or out of saturation. It runs 22 mV over Vdsat at tt and in triode at ff_cold (-51 mV) and ff_hot (-352 mV), as beta_bias already notes. The script lists it and leaves it out of margin_mv. xm11's drain stays within 0.11 V of tia at every corner that was checked, in triode or not (0.864 V against 0.934 V at tt, 0.926 V against 0.993 V at ff_hot, 0.785 V against 0.890 V at ff_hot_1v62, from copies of the op deck that also printed xm12's Vgs). xm12 can only saturate while xm11's gate sits below xm12's threshold. At ff_hot that gate is 0.65 V above vss, against an lvt threshold near 0.4 V, and a device with a threshold that high would lift xm11's drain well above Mp4's.
+
+### Listing the devices
+
+ngspice's `show` prints its table with device names cut to 20 characters, which leaves the core's fingers nameless. The deck sets altshow first, which prints each device under its full name.
+
+### Margins at every corner
+
+<!-- begin: generated by make op -->
+This part is generated by `make op` with scripts/margin_table.py, from `signoff sim benches/crossed.toml op --corner CORNER --out build/op/CORNER` at each corner, with rx_core from its extraction. Edit the script, not the tables.
+
+| corner | least margin (mV) | device | output common mode (V) | differential swing (mV) |
+|---|---|---|---|---|
+| tt | 129.0 | xm3 of gain_stage | 0.673 | 853 |
+| ss_cold | 132.6 | xm3 of gain_stage | 0.498 | 642 |
+| ss_hot | 126.4 | xm3 of gain_stage | 0.422 | 270 |
+| ff_cold | 133.0 | xm3 of gain_stage | 0.926 | 1457 |
+| ff_hot | 125.5 | xm3 of gain_stage | 0.845 | 1050 |
+| ss_cold_1v98 | 144.9 | xm3 of gain_stage | 0.820 | 1280 |
+| ff_hot_1v62 | 107.4 | xm3 of gain_stage | 0.515 | 397 |
+| ff_cold_rc_high | 134.1 | xm3 of gain_stage | 0.616 | 892 |
+| ff_hot_rc_high | 138.2 | xm3 of gain_stage | 0.542 | 531 |
+| ss_cold_rc_low | 95.4 | xm10 of beta_bias | 0.476 | 545 |
+| ss_hot_rc_low | 66.6 | xm4 of sf_driver | 0.396 | 133 |
+| sf_cold | 112.1 | xm10 of beta_bias | 0.601 | 836 |
+| sf_hot | 120.1 | xm3 of gain_stage | 0.523 | 455 |
+| fs_cold | 128.1 | xm3 of gain_stage | 0.489 | 604 |
+| fs_hot | 106.7 | xm4 of sf_driver | 0.410 | 213 |
+
+Each cell gives Vds (V) / Vdsat (V) / margin (mV) of the device's least finger at the locked corners.
+
+| block | device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rx_core | Mn2 (4 fingers), inverter | 0.926 / 0.162 / 765 | 0.879 / 0.097 / 783 | 0.897 / 0.166 / 731 | 0.929 / 0.138 / 792 | 0.980 / 0.237 / 743 |
+| rx_core | Mn3 (2 fingers), feedforward | 0.926 / 0.162 / 765 | 0.879 / 0.097 / 783 | 0.897 / 0.166 / 731 | 0.929 / 0.138 / 792 | 0.980 / 0.237 / 743 |
+| rx_core | Mp1 (8 fingers), inverter | 0.855 / 0.431 / 424 | 0.736 / 0.152 / 584 | 0.714 / 0.349 / 364 | 1.014 / 0.487 / 527 | 0.965 / 0.670 / 295 |
+| rx_core | Mp4 (8 fingers), feedforward source | 0.862 / 0.345 / 516 | 0.734 / 0.269 / 465 | 0.714 / 0.374 / 340 | 1.033 / 0.307 / 725 | 0.981 / 0.421 / 560 |
+| gain_stage | xm1, pair | 1.015 / 0.204 / 811 | 0.963 / 0.143 / 820 | 0.733 / 0.245 / 487 | 1.302 / 0.157 / 1146 | 1.061 / 0.270 / 791 |
+| gain_stage | xm2, pair | 1.015 / 0.204 / 811 | 0.963 / 0.143 / 820 | 0.733 / 0.245 / 487 | 1.302 / 0.157 / 1146 | 1.061 / 0.270 / 791 |
+| gain_stage | xm3, tail | 0.374 / 0.245 / 129 | 0.309 / 0.176 / 133 | 0.412 / 0.286 / 126 | 0.329 / 0.196 / 133 | 0.444 / 0.318 / 126 |
+| sf_driver | xm1, follower | 1.125 / 0.109 / 1017 | 1.120 / 0.080 / 1040 | 1.196 / 0.135 / 1061 | 1.052 / 0.081 / 971 | 1.133 / 0.135 / 998 |
+| sf_driver | xm2, follower | 1.125 / 0.109 / 1017 | 1.120 / 0.080 / 1040 | 1.196 / 0.135 / 1061 | 1.052 / 0.081 / 971 | 1.133 / 0.135 / 998 |
+| sf_driver | xm3, sink | 0.671 / 0.245 / 427 | 0.497 / 0.176 / 321 | 0.421 / 0.286 / 135 | 0.925 / 0.196 / 729 | 0.843 / 0.318 / 525 |
+| sf_driver | xm4, sink | 0.671 / 0.245 / 427 | 0.497 / 0.176 / 321 | 0.421 / 0.286 / 135 | 0.925 / 0.196 / 729 | 0.843 / 0.318 / 525 |
+| beta_bias | xm1, reference | 0.295 / 0.081 / 214 | 0.240 / 0.059 / 181 | 0.311 / 0.094 / 217 | 0.272 / 0.065 / 207 | 0.353 / 0.103 / 251 |
+| beta_bias | xm1c, cascode | 0.339 / 0.067 / 272 | 0.439 / 0.049 / 390 | 0.305 / 0.080 / 225 | 0.389 / 0.052 / 337 | 0.249 / 0.086 / 163 |
+| beta_bias | xm2, reference | 0.297 / 0.049 / 248 | 0.239 / 0.037 / 202 | 0.312 / 0.058 / 254 | 0.275 / 0.039 / 237 | 0.359 / 0.060 / 299 |
+| beta_bias | xm2c, cascode | 0.744 / 0.047 / 697 | 0.493 / 0.036 / 457 | 0.547 / 0.056 / 491 | 0.934 / 0.036 / 898 | 0.963 / 0.057 / 906 |
+| beta_bias | xm3, mirror | 0.678 / 0.210 / 468 | 0.821 / 0.146 / 674 | 0.668 / 0.225 / 443 | 0.700 / 0.189 / 511 | 0.563 / 0.280 / 283 |
+| beta_bias | xm4, mirror | 1.166 / 0.210 / 956 | 0.941 / 0.146 / 794 | 1.003 / 0.225 / 778 | 1.319 / 0.189 / 1129 | 1.377 / 0.280 / 1097 |
+| beta_bias | xm5, start-up pull-up | 1.783 / 0.733 / 1051 | 1.610 / 0.530 / 1080 | 1.610 / 0.619 / 991 | 1.954 / 0.814 / 1141 | 1.956 / 0.974 / 982 |
+| beta_bias | xm8, vbn source | 0.933 / 0.210 / 723 | 0.760 / 0.147 / 614 | 0.744 / 0.225 / 519 | 1.120 / 0.189 / 931 | 1.088 / 0.280 / 808 |
+| beta_bias | xm9, vbn diode | 0.865 / 0.234 / 632 | 0.859 / 0.168 / 691 | 0.875 / 0.272 / 602 | 0.858 / 0.187 / 671 | 0.890 / 0.304 / 586 |
+| beta_bias | xm10, vbp sink | 0.441 / 0.081 / 360 | 0.216 / 0.060 / 156 | 0.315 / 0.095 / 221 | 0.559 / 0.065 / 495 | 0.647 / 0.102 / 545 |
+| beta_bias | xm11, vbp reference | 0.929 / 0.358 / 571 | 0.678 / 0.281 / 397 | 0.750 / 0.387 / 363 | 1.097 / 0.320 / 777 | 1.044 / 0.435 / 609 |
+| beta_bias | xm13, replica source | 0.661 / 0.203 / 458 | 0.547 / 0.141 / 406 | 0.421 / 0.218 / 202 | 0.905 / 0.183 / 722 | 0.754 / 0.273 / 481 |
+| beta_bias | xm14, replica | 0.761 / 0.201 / 561 | 0.762 / 0.141 / 621 | 0.777 / 0.235 / 543 | 0.747 / 0.158 / 589 | 0.778 / 0.264 / 514 |
+
+The same at the crossed corners.
+
+| block | device | ss_cold_1v98 | ff_hot_1v62 | ff_cold_rc_high | ff_hot_rc_high | ss_cold_rc_low | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| rx_core | Mn2 (4 fingers), inverter | 0.973 / 0.137 / 836 | 0.881 / 0.190 / 692 | 0.828 / 0.095 / 733 | 0.869 / 0.183 / 686 | 0.894 / 0.104 / 791 | 0.914 / 0.174 / 740 | 0.810 / 0.095 / 716 | 0.835 / 0.166 / 670 | 0.925 / 0.106 / 818 | 0.948 / 0.179 / 769 |
+| rx_core | Mn3 (2 fingers), feedforward | 0.973 / 0.137 / 836 | 0.881 / 0.190 / 692 | 0.828 / 0.095 / 733 | 0.869 / 0.183 / 686 | 0.894 / 0.104 / 791 | 0.914 / 0.174 / 740 | 0.810 / 0.095 / 716 | 0.835 / 0.166 / 670 | 0.925 / 0.106 / 818 | 0.948 / 0.179 / 769 |
+| rx_core | Mp1 (8 fingers), inverter | 0.989 / 0.331 / 658 | 0.720 / 0.516 / 204 | 0.777 / 0.343 / 434 | 0.733 / 0.524 / 208 | 0.721 / 0.141 / 580 | 0.696 / 0.336 / 360 | 0.804 / 0.159 / 645 | 0.774 / 0.348 / 425 | 0.684 / 0.327 / 356 | 0.656 / 0.522 / 134 |
+| rx_core | Mp4 (8 fingers), feedforward source | 0.996 / 0.280 / 716 | 0.725 / 0.410 / 315 | 0.783 / 0.255 / 528 | 0.739 / 0.354 / 385 | 0.718 / 0.312 / 406 | 0.695 / 0.434 / 261 | 0.803 / 0.276 / 527 | 0.774 / 0.385 / 389 | 0.686 / 0.285 / 402 | 0.660 / 0.394 / 267 |
+| gain_stage | xm1, pair | 1.294 / 0.143 / 1151 | 0.735 / 0.269 / 466 | 0.988 / 0.137 / 851 | 0.752 / 0.236 / 516 | 0.942 / 0.163 / 779 | 0.717 / 0.279 / 438 | 0.979 / 0.147 / 832 | 0.746 / 0.252 / 494 | 0.956 / 0.150 / 805 | 0.722 / 0.259 / 463 |
+| gain_stage | xm2, pair | 1.294 / 0.143 / 1151 | 0.735 / 0.269 / 466 | 0.988 / 0.137 / 851 | 0.752 / 0.236 / 516 | 0.942 / 0.163 / 779 | 0.717 / 0.279 / 438 | 0.979 / 0.147 / 832 | 0.746 / 0.252 / 494 | 0.956 / 0.150 / 805 | 0.722 / 0.259 / 463 |
+| gain_stage | xm3, tail | 0.324 / 0.179 / 145 | 0.422 / 0.315 / 107 | 0.304 / 0.170 / 134 | 0.413 / 0.275 / 138 | 0.321 / 0.202 / 120 | 0.420 / 0.327 / 92 | 0.308 / 0.182 / 127 | 0.414 / 0.294 / 120 | 0.314 / 0.186 / 128 | 0.418 / 0.302 / 116 |
+| sf_driver | xm1, follower | 1.159 / 0.082 / 1077 | 1.103 / 0.132 / 971 | 1.002 / 0.072 / 930 | 1.077 / 0.121 / 956 | 1.143 / 0.088 / 1054 | 1.222 / 0.148 / 1074 | 1.018 / 0.080 / 937 | 1.095 / 0.135 / 960 | 1.130 / 0.079 / 1051 | 1.208 / 0.131 / 1077 |
+| sf_driver | xm2, follower | 1.159 / 0.082 / 1077 | 1.103 / 0.132 / 971 | 1.002 / 0.072 / 930 | 1.077 / 0.121 / 956 | 1.143 / 0.088 / 1054 | 1.222 / 0.148 / 1074 | 1.018 / 0.080 / 937 | 1.095 / 0.135 / 960 | 1.130 / 0.079 / 1051 | 1.208 / 0.131 / 1077 |
+| sf_driver | xm3, sink | 0.819 / 0.179 / 640 | 0.513 / 0.315 / 198 | 0.616 / 0.170 / 446 | 0.541 / 0.275 / 266 | 0.474 / 0.202 / 273 | 0.394 / 0.327 / 67 | 0.600 / 0.182 / 418 | 0.522 / 0.294 / 227 | 0.488 / 0.186 / 302 | 0.409 / 0.302 / 107 |
+| sf_driver | xm4, sink | 0.819 / 0.179 / 640 | 0.513 / 0.315 / 198 | 0.616 / 0.170 / 446 | 0.541 / 0.275 / 266 | 0.474 / 0.202 / 273 | 0.394 / 0.327 / 67 | 0.600 / 0.182 / 418 | 0.522 / 0.294 / 227 | 0.488 / 0.186 / 302 | 0.409 / 0.302 / 107 |
+| beta_bias | xm1, reference | 0.243 / 0.060 / 183 | 0.351 / 0.102 / 249 | 0.249 / 0.058 / 191 | 0.318 / 0.092 / 226 | 0.262 / 0.066 / 196 | 0.346 / 0.105 / 242 | 0.258 / 0.061 / 197 | 0.332 / 0.097 / 235 | 0.249 / 0.062 / 188 | 0.326 / 0.098 / 228 |
+| beta_bias | xm1c, cascode | 0.438 / 0.049 / 389 | 0.250 / 0.085 / 165 | 0.396 / 0.048 / 348 | 0.264 / 0.078 / 186 | 0.432 / 0.053 / 379 | 0.289 / 0.087 / 202 | 0.381 / 0.050 / 331 | 0.246 / 0.082 / 164 | 0.448 / 0.050 / 398 | 0.311 / 0.082 / 229 |
+| beta_bias | xm2, reference | 0.245 / 0.037 / 208 | 0.352 / 0.060 / 292 | 0.250 / 0.037 / 213 | 0.322 / 0.058 / 264 | 0.259 / 0.039 / 220 | 0.345 / 0.061 / 284 | 0.256 / 0.038 / 218 | 0.333 / 0.059 / 274 | 0.249 / 0.038 / 212 | 0.329 / 0.059 / 269 |
+| beta_bias | xm2c, cascode | 0.844 / 0.035 / 809 | 0.612 / 0.057 / 555 | 0.638 / 0.035 / 603 | 0.694 / 0.056 / 638 | 0.438 / 0.037 / 402 | 0.466 / 0.058 / 408 | 0.417 / 0.036 / 381 | 0.465 / 0.057 / 408 | 0.668 / 0.036 / 633 | 0.707 / 0.057 / 650 |
+| beta_bias | xm3, mirror | 0.822 / 0.147 / 675 | 0.561 / 0.279 / 282 | 0.665 / 0.164 / 500 | 0.514 / 0.245 / 269 | 0.852 / 0.168 / 684 | 0.714 / 0.257 / 456 | 0.880 / 0.146 / 734 | 0.731 / 0.226 / 504 | 0.633 / 0.188 / 444 | 0.491 / 0.276 / 214 |
+| beta_bias | xm4, mirror | 1.299 / 0.147 / 1152 | 1.019 / 0.279 / 739 | 0.974 / 0.164 / 810 | 1.038 / 0.245 / 793 | 0.926 / 0.168 / 758 | 0.984 / 0.257 / 727 | 0.981 / 0.146 / 835 | 1.042 / 0.226 / 816 | 0.922 / 0.188 / 734 | 0.982 / 0.276 / 706 |
+| beta_bias | xm5, start-up pull-up | 1.952 / 0.796 / 1155 | 1.609 / 0.676 / 933 | 1.608 / 0.521 / 1087 | 1.606 / 0.676 / 930 | 1.612 / 0.530 / 1082 | 1.611 / 0.619 / 993 | 1.612 / 0.484 / 1127 | 1.611 / 0.609 / 1002 | 1.608 / 0.566 / 1043 | 1.607 / 0.691 / 916 |
+| beta_bias | xm8, vbn source | 1.116 / 0.148 / 969 | 0.732 / 0.279 / 454 | 0.800 / 0.164 / 636 | 0.787 / 0.244 / 543 | 0.723 / 0.169 / 554 | 0.686 / 0.258 / 429 | 0.795 / 0.146 / 648 | 0.774 / 0.227 / 547 | 0.734 / 0.188 / 546 | 0.709 / 0.275 / 433 |
+| beta_bias | xm9, vbn diode | 0.863 / 0.170 / 692 | 0.885 / 0.301 / 585 | 0.819 / 0.162 / 657 | 0.831 / 0.263 / 568 | 0.896 / 0.192 / 704 | 0.931 / 0.312 / 620 | 0.824 / 0.174 / 649 | 0.844 / 0.282 / 562 | 0.885 / 0.175 / 709 | 0.910 / 0.287 / 623 |
+| beta_bias | xm10, vbp sink | 0.563 / 0.060 / 503 | 0.300 / 0.102 / 199 | 0.264 / 0.058 / 206 | 0.372 / 0.092 / 280 | 0.162 / 0.066 / 95 | 0.239 / 0.105 / 134 | 0.173 / 0.061 / 112 | 0.267 / 0.096 / 170 | 0.261 / 0.062 / 199 | 0.356 / 0.099 / 257 |
+| beta_bias | xm11, vbp reference | 1.001 / 0.292 / 709 | 0.826 / 0.424 / 402 | 0.844 / 0.267 / 577 | 0.880 / 0.368 / 512 | 0.631 / 0.324 / 306 | 0.684 / 0.448 / 236 | 0.626 / 0.286 / 340 | 0.700 / 0.397 / 303 | 0.849 / 0.298 / 551 | 0.863 / 0.409 / 454 |
+| beta_bias | xm13, replica source | 0.889 / 0.142 / 747 | 0.419 / 0.272 / 146 | 0.604 / 0.158 / 446 | 0.474 / 0.238 / 236 | 0.502 / 0.162 / 340 | 0.365 / 0.250 / 115 | 0.593 / 0.141 / 452 | 0.460 / 0.220 / 240 | 0.521 / 0.181 / 340 | 0.386 / 0.268 / 118 |
+| beta_bias | xm14, replica | 0.767 / 0.143 / 624 | 0.770 / 0.260 / 510 | 0.711 / 0.136 / 575 | 0.725 / 0.228 / 497 | 0.795 / 0.162 / 633 | 0.824 / 0.267 / 557 | 0.718 / 0.147 / 571 | 0.738 / 0.244 / 494 | 0.783 / 0.148 / 635 | 0.804 / 0.246 / 558 |
+
+Margins (mV) of the devices that the figure leaves out, at every corner.
+
+| block | device | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_1v98 | ff_hot_1v62 | ff_cold_rc_high | ff_hot_rc_high | ss_cold_rc_low | ss_hot_rc_low | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rx_core | Msw, Mbs, Mbg, Mpg, Mng (24 fingers), low-gain switch, its body switches and gate driver | -362 | -276 | -398 | -293 | -440 | -334 | -367 | -246 | -367 | -276 | -398 | -266 | -389 | -256 | -375 |
+| rx_core | dummy (4 fingers), drain and source on one net | -44 | -34 | -52 | -34 | -53 | -34 | -53 | -34 | -53 | -34 | -52 | -34 | -52 | -34 | -52 |
+| gain_stage | xm4, low-gain shunt switch, off in high gain | 366 | 312 | 420 | 313 | 423 | 326 | 410 | 294 | 403 | 320 | 427 | 298 | 405 | 315 | 426 |
+| gain_stage | xm5, low-gain shunt switch, off in high gain | 366 | 312 | 420 | 313 | 423 | 326 | 410 | 294 | 403 | 320 | 427 | 298 | 405 | 315 | 426 |
+| beta_bias | xm6, start-up sense pull-down, in triode while the core runs | -69 | -53 | -87 | -47 | -85 | -41 | -94 | -50 | -82 | -60 | -98 | -56 | -90 | -54 | -89 |
+| beta_bias | xm6b, start-up sense pull-down, in triode while the core runs | -233 | -164 | -272 | -185 | -303 | -158 | -306 | -164 | -267 | -192 | -314 | -181 | -291 | -170 | -284 |
+| beta_bias | xm7, start-up kick, off while the core runs | 1077 | 764 | 898 | 1244 | 1364 | 1123 | 1005 | 920 | 1053 | 732 | 852 | 705 | 836 | 952 | 1076 |
+| beta_bias | xm12, level shift for xm11's drain, in triode at the fast corners | 22 | 463 | 123 | -51 | -352 | 125 | -41 | 218 | -124 | 528 | 214 | 566 | 231 | 166 | -158 |
+<!-- end: generated by make op -->
+
+## Crossed corners
+
+The locked corners pair ss with 1.62 V and high resistors, and ff with 1.98 V and low resistors. benches/crossed.toml adds the ten corners below, which the specification's supply and temperature ranges also allow. It includes signoff/rx_channel.toml, so that signoff sim holds every figure at these corners to the specification's limits and to device_margin, as it does at the locked corners. No CI run uses it. `make crossed` runs `signoff sim benches/crossed.toml BENCH --corner CORNER` once per corner for the benches that judge each block, prints a table for each bench from build/crossed/BENCH.txt, and ends with every row that signoff sim did not print as met. The benches are ac (input stage, converter, gain stage and followers), loop (input stage), pulse_hg and pulse_lg (the channel), idle (tail and power), startup (bias) and op (every block). The mismatch and model benches take too long and were not run at these corners. Note that signoff sim judges the power row here as well, although the specification sets power at typical alone, so its figures at these corners are for information. Each resistor corner of the kit sets its capacitors to the same value.
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_1v98 | ss | 1.98 V | -40 C | high |
+| ff_hot_1v62 | ff | 1.62 V | 85 C | low |
+| ff_cold_rc_high | ff | 1.62 V | -40 C | high |
+| ff_hot_rc_high | ff | 1.62 V | 85 C | high |
+| ss_cold_rc_low | ss | 1.62 V | -40 C | low |
+| ss_hot_rc_low | ss | 1.62 V | 85 C | low |
+| sf_cold | sf | 1.62 V | -40 C | typical |
+| sf_hot | sf | 1.62 V | 85 C | typical |
+| fs_cold | fs | 1.62 V | -40 C | typical |
+| fs_hot | fs | 1.62 V | 85 C | typical |
+
+The figures below come from one run of `make crossed` on the extracted core, after the driver and bias changes above.
+
+| corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 77.80 | 417.7 | 48.62 | 29.18 | -3.3 % | 81.9, 69.8 | 3.99 | 0.325 | 5.70 | 144.9 |
+| ff_hot_1v62 | 72.27 | 429.2 | 42.70 | 29.57 | -0.9 % | 93.0, 83.1 | 3.98 | 0.424 | 6.04 | 107.4 |
+| ff_cold_rc_high | 77.13 | 340.3 | 48.11 | 29.02 | -3.2 % | 91.5, 76.4 | 3.99 | 0.305 | 3.99 | 134.1 |
+| ff_hot_rc_high | 76.38 | 298.7 | 47.09 | 29.30 | -1.5 % | 94.4, 80.6 | 3.99 | 0.414 | 5.01 | 138.2 |
+| ss_cold_rc_low | 73.47 | 589.2 | 45.02 | 28.45 | -13.0 % | 72.4, 75.2 | 3.94 | 0.323 | 3.78 | 95.4 |
+| ss_hot_rc_low | 72.36 | 535.0 | 43.84 | 28.52 | -4.7 % | 79.8, 74.4 | 3.95 | 0.421 | 5.17 | 66.6 |
+| sf_cold | 75.54 | 490.6 | 45.03 | 30.52 | -7.9 % | 75.1, 76.3 | 3.97 | 0.310 | 3.24 | 112.1 |
+| sf_hot | 74.83 | 446.2 | 44.85 | 29.98 | -3.1 % | 80.6, 75.4 | 3.97 | 0.416 | 4.59 | 120.1 |
+| fs_cold | 75.66 | 466.2 | **51.17** | 24.49 | **+19.8 %** | 83.1, 72.6 | 3.97 | 0.315 | 4.06 | 128.1 |
+| fs_hot | 74.70 | 408.6 | 47.81 | 26.89 | -0.4 % | 88.9, 74.8 | 3.97 | 0.419 | 5.28 | 106.7 |
+
+Every corner met every other row: peaking stayed at 0.08 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. signoff sim printed three rows as missed.
+
+| row | corner | figure | limit | cause |
+|---|---|---|---|---|
+| tz_low | fs_cold | 51.17 dBOhm | 50 or less | low-gain switch starved, see below |
+| low_gain_pulse | fs_cold | +19.8 % | within 15 % | the same |
+| bandwidth_stretch | ff_hot_rc_high | 298.7 MHz | 300 or more, stretch | the wider followers, see below |
+
+### Low-gain switch at fs_cold
+
+In the kit's fs corner the NMOS devices are slow and the PMOS devices fast (Mn2's Vth reads 0.80 V and Mp1's 0.31 V at -40 C, against 0.78 and 0.59 V at ss_cold), so tia idles at 0.93 V on a 1.62 V supply. The low-gain switch takes its source from near tia and its gate from vdd, so its Vgs is 0.690 V against a Vth of 0.705 V, and its 20 fingers give 195 Ohm together, against 10 to 12 Ohm at tt and sf_cold and 53 Ohm at ss_cold (gds from copies of the op deck in low gain, not kept). Ron adds to the low-gain branch of Rf_eff, so the low-gain transimpedance rises and the 500 uA pulse drives Ron through a range where it changes with the signal. A copy of the project from before the driver change read the same misses (50.88 dBOhm and +19.4 %), so they come from the input stage and not from this work. A switch that conducts at this skew belongs in vcf_tia, for example a PMOS in parallel with the NMOS switch, which would see a Vsg of about 0.93 V here and is the fast device at this skew. Both misses are listed in signoff/pending until vcf_tia is changed.
+
+### Bandwidth at ff_hot_rc_high
+
+High resistors at ff and 85 C with a 1.62 V supply give the lowest high-gain bandwidth of all the corners run, 298.7 MHz. The copy of the project before the driver change read 307.6 MHz there, so the wider followers cost the stretch row its 300 MHz at this corner. The binding 200 MHz row holds with a third to spare, and stretch rows gate nothing. The device-margin goal at the crossed corners needs the wider followers, so they stay.
