@@ -207,6 +207,8 @@ The table compares the project before and after both changes, the driver here an
 
 The wider followers add gate capacitance to the gain-stage outputs, which costs 10 to 15 MHz of high-gain bandwidth. Their larger gm lowers the noise, and the rows that the change could move stay met with the changed bias below. `signoff sim signoff/rx_channel.toml noise` reads 137.4 nA at tt and 176.7 nA at ff_hot, against 141.9 and 182.5 nA before. pulse_lg reads -12.2 % at ss_cold and within 4.0 % elsewhere. Power at tt is 5.87 mW. Mismatch keeps 30 of 30 samples at ss_cold and ss_hot, with the largest offset 17.9 mV and an offset sigma of 7.9 mV at ss_cold (7.1 mV before). The model agrees with the transistors within 0.009 dB at every corner, and its dynamic range is 16,636 or more (16,636 at ss_hot, 13,686 before), because the 10 % error current rose from 69.6 to 77.1 uA there.
 
+The note "Follower sink headroom" above describes the former driver. `make psrr`, `make overload`, `make noise-breakdown`, `make linearity` and `make datasheet` were not run again after these changes, so the characterisation figures above and the datasheet's describe the former driver and bias.
+
 ### Replica source at the crossed corners
 
 beta_bias's replica source xm13 kept only 37 mV at ss_hot_rc_low and 42 mV at fs_hot (crossed corners, both at 1.62 V and 85 C). Its Vdsat follows the density of the gate_p mirror, which it shares with xm3, xm4 and xm8. All four are now twice as wide at the same length, so their ratios and currents are unchanged, and xm13 keeps 115 mV at ss_hot_rc_low and 118 mV at fs_hot. The change moved vcm by at most 7 mV and the gain-stage tail by 6 mV (0.310 V at ss_cold), and the start-up bench still reads an iref_ratio of 1.00 and a settling time of 0 us at every locked corner. The planted start-up fault still fails startup_level at tt and ss_cold, as before the change.
