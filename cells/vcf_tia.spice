@@ -35,6 +35,13 @@ xrflg2 lgsrc iin vss sky130_fd_pr__res_high_po w=6 l=0.56
 xmsw lgmid swgate lgsrc swbody sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20
 + ad=29.0 as=31.9 pd=205.8 ps=226.4
 
+* pfet beside the switch, closed by gain_hi low
+* At fs, 1.62 V, -40 C the trip point rises to 0.93 V and the nfet alone sits below its threshold
+* (195 ohm, low-gain transimpedance 51.2 dBOhm), while the fast pfet sees 0.93 V of Vsg there.
+* Its well sits on the quiet rail, above both ends.
+xmswp lgmid gain_hi lgsrc rail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10
++ ad=14.5 as=17.4 pd=102.9 ps=123.48 $ about 90 ohm at fs_cold, 47.9 dBOhm there
+
 * body switches
 * Tie the well to vss while the switch is open, so that its junctions load ground instead of
 * bridging Rf; a well tied to its source halved the high-gain bandwidth.
