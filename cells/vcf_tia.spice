@@ -68,6 +68,6 @@ xcr vss rail vss vss sky130_fd_pr__nfet_01v8 w=720 l=4 nf=72
 * The filter's 100 ohm degenerates Mp1 and moves the rail with the signal, which took the 500 uA
 * low-gain pulse from -12 % to -15 % at ss_cold. Low gain shorts it, because the rejection is needed in high gain.
 xmbp rail gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40
-+ ad=29.0 as=30.45 pd=211.6 ps=222.18 $ about 10 ohm at ss_cold
++ ad=29.0 as=30.45 pd=211.6 ps=222.18 $ 19 ohm at ss_cold, 15 ohm at tt
 
 .ends vcf_tia
