@@ -252,23 +252,148 @@ def resistor(pen, x0, y0, width, length, implants=True):
             "y1": y0 - 0.2, "y2": y0 + total + 0.2}
 
 
-# Input stage
-def draw_vcf_tia(layout):
-    cell = layout.create_cell("vcf_tia")
+# Floorplan
+# The rail capacitor fills the bottom of the core, two rows across the whole width under the
+# converter's plates and a third under the input stage. vss runs along the bottom edge and vdd along
+# the top, both full width, so that cores can be stacked. Every port is pinned on met2 at an edge.
+RAIL_HEIGHT = 1.0
+CAP_LEFT = 1.0
+CAP_BOTTOM = 1.15
+WIDE_FINGERS = 30
+NARROW_FINGERS = 12
+STAGE_WIDTH = 57.2
+HEIGHT = 58.5
+
+# Long routes from the input stage to the right edge, in met3
+# tia runs lowest, next to inp, and vbp highest, away from iin. gain_hi sits between fb and vbp.
+ROUTE_Y = {"tia": 44.5, "fb": 46.5, "gain_hi": 48.5, "vbp": 50.525}
+
+# Rail capacitor
+# Fingers of W 10 um and L 4 um. Each gate runs from a poly rung below its row to one above it, and
+# a pair of rows shares its middle rung, so every finger is fed from both ends.
+CAP_WIDTH = 10.0
+CAP_LENGTH = 4.0
+CAP_STRIP = 0.33
+RUNG = 0.33
+TAP_GAP = 0.25
+TAP_HEIGHT = 0.41
+SPINE_GAP = 0.2
+SPINE_WIDTH = 0.5
+
+
+def capacitor_rows(pen, x0, y0, fingers, rows):
+    # Place the gates, strips and rungs, y0 being the bottom of the lowest rung
+    width = 2 * END_DIFFUSION + fingers * CAP_LENGTH + (fingers - 1) * CAP_STRIP
+    right = x0 + width
+    gates = [snap(x0 + END_DIFFUSION + index * (CAP_LENGTH + CAP_STRIP)) for index in range(fingers)]
+    strips = [snap(x0 + END_DIFFUSION / 2)]
+    strips += [snap(gate + CAP_LENGTH + CAP_STRIP / 2) for gate in gates[:-1]]
+    strips.append(snap(right - END_DIFFUSION / 2))
+    rungs = []
+    bottoms = []
+    y = y0
+    for row in range(rows):
+        rungs.append(y)
+        bottoms.append(y + RUNG + HEAD_GAP)
+        y += RUNG + HEAD_GAP + CAP_WIDTH + HEAD_GAP
+    rungs.append(y)
+    top = y + RUNG
+
+    # Diffusion and fully contacted strips, each tied up to the met2 shield
+    for bottom in bottoms:
+        row_top = bottom + CAP_WIDTH
+        pen.box("diff", x0, bottom, right, row_top)
+        pen.box("nsdm", x0 - 0.125, bottom - 0.125, right + 0.125, row_top + 0.125)
+        for centre in strips:
+            pen.cuts("licon", centre - 0.085, bottom + 0.08, centre + 0.085, row_top - 0.08)
+            pen.box("li", centre - 0.085, bottom, centre + 0.085, row_top)
+            pen.cuts("mcon", centre - 0.085, bottom + 0.1, centre + 0.085, row_top - 0.1)
+            pen.box("met1", centre - 0.13, bottom, centre + 0.13, row_top)
+            for y in (bottom + 1.0, bottom + CAP_WIDTH / 2, row_top - 1.0):
+                pen.via(centre, y, "met1", "met2")
+
+    # Gates and rungs as one poly ladder
+    first = gates[0]
+    last = gates[-1] + CAP_LENGTH
+    for gate in gates:
+        pen.box("poly", gate, y0, gate + CAP_LENGTH, top)
+    middles = []
+    for rung in rungs:
+        middle = snap(rung + RUNG / 2)
+        middles.append(middle)
+        pen.box("poly", first, rung, last, rung + RUNG)
+        pen.cuts("licon", first + 0.1, middle - 0.085, last - 0.1, middle + 0.085)
+        pen.box("npc", first - 0.1, middle - 0.265, last + 0.1, middle + 0.265)
+        pen.box("li", first, middle - 0.085, last, middle + 0.085)
+        pen.cuts("mcon", first + 0.1, middle - 0.085, last - 0.1, middle + 0.085)
+        # The rung's met1 runs out to the spines at both row ends
+        pen.box("met1", x0 - SPINE_GAP - SPINE_WIDTH, middle - 0.145, right + SPINE_GAP + SPINE_WIDTH,
+                middle + 0.145)
+    return {"left": x0, "right": right, "bottom": y0, "top": top, "rungs": middles, "strips": strips}
+
+
+def spine(pen, x, y1, y2):
+    pen.box("met1", x, y1 - 0.145, x + SPINE_WIDTH, y2 + 0.145)
+
+
+def shield_tap(pen, x1, x2, y):
+    # Substrate tap on vss, tied up to the shield
+    tap_strip(pen, x1, y, x2, y + TAP_HEIGHT, "p")
+    x = x1 + 1.0
+    while x < x2 - 1.0:
+        pen.via(x, y + TAP_HEIGHT / 2, "met1", "met2")
+        x += 4.0
+
+
+def draw_rail_capacitor(layout, width):
+    cell = layout.create_cell("rail_cap")
     pen = Pen(layout, cell)
 
-    # Switch in its isolated p-well
-    switch = mos_row(pen, 3.0, 3.4, 10.0, 0.15, ["swgate"] * 20,
+    # Two rows across the core
+    wide = capacitor_rows(pen, CAP_LEFT, CAP_BOTTOM, WIDE_FINGERS, 2)
+    tap_y = wide["top"] + TAP_GAP
+    shield_tap(pen, wide["left"], wide["right"], tap_y)
+
+    # One row under the input stage
+    narrow = capacitor_rows(pen, CAP_LEFT, tap_y + TAP_HEIGHT + TAP_GAP, NARROW_FINGERS, 1)
+    top_tap = narrow["top"] + TAP_GAP
+    shield_tap(pen, narrow["left"], narrow["right"], top_tap)
+    top = top_tap + TAP_HEIGHT
+
+    # Spines joining the rungs at the row ends
+    left_spine = CAP_LEFT - SPINE_GAP - SPINE_WIDTH
+    spine(pen, left_spine, wide["rungs"][0], narrow["rungs"][-1])
+    spine(pen, wide["right"] + SPINE_GAP, wide["rungs"][0], wide["rungs"][-1])
+    spine(pen, narrow["right"] + SPINE_GAP, narrow["rungs"][0], narrow["rungs"][-1])
+
+    # Shield on vss over the rows
+    # The converter's plates sit above the wide rows, so the shield keeps the rail off inp.
+    pen.box("met2", left_spine, 0.0, wide["right"] + 0.1, tap_y + TAP_HEIGHT)
+    pen.box("met2", left_spine, tap_y, narrow["right"] + 0.1, top)
+    if wide["right"] + SPINE_GAP + SPINE_WIDTH > width:
+        raise ValueError("the rail capacitor is wider than the core")
+    return cell, {"top": top, "wide_spine": wide["right"] + SPINE_GAP + SPINE_WIDTH / 2,
+                  "wide_top": wide["rungs"][-1], "wide_tap": tap_y,
+                  "narrow_spine": narrow["right"] + SPINE_GAP + SPINE_WIDTH / 2,
+                  "narrow_right": narrow["right"], "narrow_top": narrow["rungs"][-1]}
+
+
+# Input stage
+def switch_block(pen, ox, oy):
+    # Low-gain switch and its body switch in an isolated p-well, inside a deep n-well ring on rail
+    sx = ox + 1.43 + 0.8
+    sy = oy + 1.43 + 1.0
+    switch = mos_row(pen, sx, sy, 10.0, 0.15, ["swgate"] * 20,
                      ["lgsrc", "lgmid"] * 10 + ["lgsrc"], {"swgate": "top"}, "n", lvt=True)
-    body = mos_row(pen, switch["right"] + 1.0, 3.4, 1.0, 0.15, ["swgate"], ["lgsrc", "swbody"],
+    body = mos_row(pen, switch["right"] + 1.0, sy, 1.0, 0.15, ["swgate"], ["lgsrc", "swbody"],
                    {"swgate": "top"}, "n", lvt=True)
     pen.box("lvtn", switch["left"] - 0.18, switch["bottom"] - 0.18, body["right"] + 0.18, switch["top"] + 0.18)
     body_tap = switch["top"] + 1.0
     tap_strip(pen, switch["left"], body_tap, body["right"], body_tap + 0.41, "p")
 
-    # Deep n-well with its n-well ring on vdd
+    # Deep n-well and its n-well ring
     # The ring straddles the deep n-well edge, 1.03 um inside and 0.4 um outside.
-    inner = (switch["left"] - 0.8, 2.4, body["right"] + 0.8, body_tap + 1.0)
+    inner = (switch["left"] - 0.8, sy - 1.0, body["right"] + 0.8, body_tap + 1.0)
     well = (inner[0] - 1.03, inner[1] - 1.03, inner[2] + 1.03, inner[3] + 1.03)
     outer = (well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
     pen.box("dnwell", *well)
@@ -276,156 +401,20 @@ def draw_vcf_tia(layout):
     pen.box("nwell", inner[2], outer[1], outer[2], outer[3])
     pen.box("nwell", outer[0], outer[1], outer[2], inner[1])
     pen.box("nwell", outer[0], inner[3], outer[2], outer[3])
-    ring_mid = [(outer[index] + inner[index]) / 2 for index in range(4)]
-    tap_strip(pen, ring_mid[0] - 0.205, ring_mid[1] - 0.205, ring_mid[2] + 0.205, ring_mid[1] + 0.205, "n")
-    tap_strip(pen, ring_mid[0] - 0.205, ring_mid[3] - 0.205, ring_mid[2] + 0.205, ring_mid[3] + 0.205, "n")
-    tap_strip(pen, ring_mid[0] - 0.205, ring_mid[1] - 0.205, ring_mid[0] + 0.205, ring_mid[3] + 0.205, "n",
-              trim=(0.6, 0.6))
-    tap_strip(pen, ring_mid[2] - 0.205, ring_mid[1] - 0.205, ring_mid[2] + 0.205, ring_mid[3] + 0.205, "n",
-              trim=(0.6, 0.6))
+    ring = [(outer[index] + inner[index]) / 2 for index in range(4)]
+    tap_strip(pen, ring[0] - 0.205, ring[1] - 0.205, ring[2] + 0.205, ring[1] + 0.205, "n")
+    tap_strip(pen, ring[0] - 0.205, ring[3] - 0.205, ring[2] + 0.205, ring[3] + 0.205, "n")
+    tap_strip(pen, ring[0] - 0.205, ring[1] - 0.205, ring[0] + 0.205, ring[3] + 0.205, "n", trim=(0.6, 0.6))
+    tap_strip(pen, ring[2] - 0.205, ring[1] - 0.205, ring[2] + 0.205, ring[3] + 0.205, "n", trim=(0.6, 0.6))
 
-    # Low-gain resistors beside the well
-    lg_x = outer[2] + 1.0
-    rflg1 = resistor(pen, lg_x, 1.3, 6.0, 1.775)
-    rflg2 = resistor(pen, rflg1["right"] + 0.84 + 0.2, 1.3, 6.0, 0.56)
+    # Switch sources and drains on met2 straps
+    lgsrc_y = sy + 0.5
+    lgmid_y = sy + 2.2
+    strap(pen, switch, "lgsrc", lgsrc_y, extend=(0.0, body["right"] - switch["right"]))
+    pen.via(strip_x(body, "lgsrc")[0], lgsrc_y, "met1", "met2")
+    strap(pen, switch, "lgmid", lgmid_y)
 
-    # Feedforward gate resistor
-    rg = resistor(pen, rflg2["right"] + 0.84 + 0.2, 1.3, 1.0, 0.75)
-
-    # Rows of the inverter, feedforward device and current source
-    # Common centroid: Mn3 sits between the halves of Mn2 (D A A B B A A D), and Mp1 between the
-    # halves of Mp4 (D B B B B A x8 B B B B D), so a gradient along a row moves neither current
-    # ratio to first order. D is a dummy tied to its rail.
-    nmos = mos_row(pen, rg["right"] + 1.3, 2.0, 5.0, 0.15,
-                   ["dummy", "iin", "iin", "gate3", "gate3", "iin", "iin", "dummy"],
-                   ["vss", "vss", "tia", "vss", "tia", "vss", "tia", "vss", "vss"],
-                   {"iin": "top", "gate3": "bottom", "dummy": "bottom"}, "n")
-    centre = (nmos["left"] + nmos["right"]) / 2
-    mp1_width = 2 * END_DIFFUSION + 8 * 0.35 + 7 * 0.33
-    mp4_width = 2 * END_DIFFUSION + 5 * 0.5 + 4 * 0.33
-    mp1_left = snap(centre - mp1_width / 2)
-    pmos_y = 8.5
-    mp4_left = mos_row(pen, snap(mp1_left - 0.6 - mp4_width), pmos_y, 7.5, 0.5,
-                       ["dummy", "vbp", "vbp", "vbp", "vbp"],
-                       ["vdd", "vdd", "tia", "vdd", "tia", "vdd"],
-                       {"vbp": "top", "dummy": "bottom"}, "p")
-    mp1 = mos_row(pen, mp1_left, pmos_y, 6.0, 0.35, ["iin"] * 8,
-                  ["vdd", "tia", "vdd", "tia", "vdd", "tia", "vdd", "tia", "vdd"],
-                  {"iin": "bottom"}, "p", lvt=True)
-    mp4_right = mos_row(pen, snap(mp1_left + mp1_width + 0.6), pmos_y, 7.5, 0.5,
-                        ["vbp", "vbp", "vbp", "vbp", "dummy"],
-                        ["vdd", "tia", "vdd", "tia", "vdd", "vdd"],
-                        {"vbp": "top", "dummy": "bottom"}, "p")
-    pmos_left = mp4_left["left"]
-    pmos_right = mp4_right["right"]
-    pen.box("psdm", pmos_left - 0.125, pmos_y - 0.125, pmos_right + 0.125, pmos_y + 6.125)
-
-    # Switch gate driver
-    driver_n = mos_row(pen, lg_x, 9.0, 1.0, 0.15, ["gain_hi", "gain_hi"], ["swgate", "vss", "swbody"],
-                       {"gain_hi": "top"}, "n")
-    driver_p = mos_row(pen, pmos_left - 2.2, pmos_y, 2.0, 0.15, ["gain_hi"], ["vdd", "swgate"],
-                       {"gain_hi": "top"}, "p")
-    nwell_left = driver_p["left"] - 0.8
-    nwell_right = pmos_right + 0.8
-    pen.box("nwell", nwell_left, 7.6, nwell_right, 17.8)
-
-    # Feedback resistor
-    rf = resistor(pen, nwell_right + 1.0, 1.3, 2.0, 14.15)
-    right_edge = rf["right"] + 1.0
-
-    # Rails with their taps
-    tap_strip(pen, nwell_left + 0.4, 17.0, nwell_right - 0.4, 17.41, "n")
-    pen.box("met1", ring_mid[2] - 0.205, 16.9, nwell_right - 0.4, 17.6)
-    pen.box("met1", ring_mid[2] - 0.205, ring_mid[3], ring_mid[2] + 0.205, 17.6)
-    tap_strip(pen, outer[2] + 0.5, 0.2, right_edge, 0.61, "p")
-    pen.box("met1", outer[2] + 0.5, 0.0, right_edge, 0.8)
-
-    # Tie sources to the rails
-    for x in strip_x(nmos, "vss"):
-        pen.box("met1", x - 0.13, 0.4, x + 0.13, nmos["bottom"])
-    for row in (mp4_left, mp1, mp4_right, driver_p):
-        for x in strip_x(row, "vdd"):
-            pen.box("met1", x - 0.13, row["top"], x + 0.13, 17.2)
-
-    # Join the drains on tia
-    # The riser is met3, so that the iin wire can pass between the rows in met2.
-    strap(pen, nmos, "tia", 6.3)
-    pmos_tia = strip_x(mp4_left, "tia") + strip_x(mp1, "tia") + strip_x(mp4_right, "tia")
-    pen.box("met2", min(pmos_tia) - 0.16, 8.7, max(pmos_tia) + 0.16, 9.3)
-    for x in pmos_tia:
-        pen.via(x, 9.0, "met1", "met2")
-    riser = strip_x(nmos, "tia")[-1]
-    pen.via(riser, 6.3, "met2", "met3")
-    pen.via(riser, 9.0, "met2", "met3")
-    pen.box("met3", riser - 0.25, 6.3, riser + 0.25, 9.25)
-    pen.box("met3", riser - 0.25, 8.75, right_edge, 9.25)
-    ports = {"tia": ("met3", (right_edge - 0.5, 8.75, right_edge, 9.25))}
-
-    # Join the inverter gates on iin, between the rows
-    iin_bar = nmos["bars"]["iin"]
-    mp1_bar = mp1["bars"]["iin"]
-    for x in (nmos["gates"][2], nmos["gates"][5]):
-        pen.box("li", x - 0.2, iin_bar[2], x + 0.2, mp1_bar[2])
-    iin_y = iin_bar[2]
-    for x in (iin_bar[0] + 0.2, iin_bar[1] - 0.2):
-        pen.via(x, iin_y, "li", "met2")
-    rf_x = (rf["left"] + rf["right"]) / 2
-    rg_x = (rg["left"] + rg["right"]) / 2
-    rflg2_x = rflg2["right"] - 1.5
-    pen.box("met2", rflg2_x - 0.16, iin_y - 0.16, rf_x + 0.16, iin_y + 0.16)
-    pen.box("met2", rf_x - 0.16, rf["bottom"][1], rf_x + 0.16, iin_y)
-    pen.via(rf_x, rf["bottom"][1], "met1", "met2")
-    pen.box("met2", rg_x - 0.16, rg["top"][1], rg_x + 0.16, iin_y)
-    pen.via(rg_x, rg["top"][1], "met1", "met2")
-    pen.box("met2", rflg2_x - 0.16, 0.0, rflg2_x + 0.16, iin_y)
-    pen.via(rflg2_x, rflg2["bottom"][1], "met1", "met2")
-    ports["iin"] = ("met2", (rflg2_x - 0.16, 0.0, rflg2_x + 0.16, 0.5))
-
-    # Feed Mn3 through Rg
-    gate3_bar = nmos["bars"]["gate3"]
-    gate3_x = strip_x(nmos, "tia")[1]
-    pen.via(gate3_x, gate3_bar[2], "li", "met2")
-    pen.box("met2", rg_x - 0.16, gate3_bar[2] - 0.16, gate3_x + 0.16, gate3_bar[2] + 0.16)
-    pen.via(rg_x, gate3_bar[2], "met1", "met2")
-
-    # Bias the current source from vbp
-    vbp_xs = []
-    for row in (mp4_left, mp4_right):
-        bar = row["bars"]["vbp"]
-        x = strip_x(row, "tia")[0]
-        pen.via(x, bar[2], "li", "met2")
-        vbp_xs.append(x)
-    vbp_y = mp4_left["bars"]["vbp"][2]
-    pen.box("met2", vbp_xs[0] - 0.16, vbp_y - 0.16, vbp_xs[1] + 0.16, vbp_y + 0.16)
-    top_edge = rf["y2"] + 0.3
-    vbp_x = snap(centre)
-    pen.box("met2", vbp_x - 0.16, vbp_y, vbp_x + 0.16, top_edge)
-    ports["vbp"] = ("met2", (vbp_x - 0.16, top_edge - 0.5, vbp_x + 0.16, top_edge))
-
-    # Switch sources and drains
-    strap(pen, switch, "lgsrc", 3.9, extend=(0.0, body["right"] - switch["right"]))
-    pen.via(strip_x(body, "lgsrc")[0], 3.9, "met1", "met2")
-    lgmid_end = max(strap(pen, switch, "lgmid", 5.6))
-    rflg1_x = (rflg1["left"] + rflg1["right"]) / 2
-    rflg2_left = rflg2["left"] + 1.2
-    pen.box("met2", body["right"], 3.65, rflg2_left + 0.16, 4.15)
-    pen.via(rflg2_left, 4.1, "met1", "met2")
-    pen.box("met2", lgmid_end, 5.35, rflg1_x + 0.16, 5.85)
-    pen.via(rflg1_x, 5.6, "met1", "met2")
-
-    # Feedback node from both feedback resistors
-    # fb crosses the cell in met4, above every other wire.
-    fb_y = top_edge - 0.6
-    pen.via(rflg1_x, rflg1["bottom"][1], "met1", "met3")
-    pen.box("met3", rflg1_x - 0.25, rflg1["bottom"][1], rflg1_x + 0.25, fb_y)
-    pen.via(rflg1_x, fb_y, "met3", "met4")
-    pen.box("met4", rflg1_x - 0.25, fb_y - 0.25, right_edge, fb_y + 0.25)
-    pen.via(rf_x, rf["top"][1], "met1", "met4")
-    pen.box("met4", rf_x - 0.25, rf["top"][1], rf_x + 0.25, fb_y)
-    ports["fb"] = ("met4", (right_edge - 0.5, fb_y - 0.25, right_edge, fb_y + 0.25))
-
-    # Switch gate, from the driver to both switches
-    # Mbs's gate reaches the switch's gate bar by an li run beside the switch.
+    # Join the two gates, Mbs's by an li run beside the switch
     sw_bar = switch["bars"]["swgate"]
     bs_bar = body["bars"]["swgate"]
     link = snap(switch["right"] + 0.5)
@@ -433,57 +422,266 @@ def draw_vcf_tia(layout):
     pen.box("li", link - 0.085, bs_bar[2] - 0.085, bs_bar[1], bs_bar[2] + 0.085)
     pen.box("li", link - 0.085, bs_bar[2], link + 0.085, sw_bar[2])
     pen.via(link, sw_bar[2], "li", "met2")
-    driver_n_gate = strip_x(driver_n, "swgate")[0]
-    driver_p_gate = strip_x(driver_p, "swgate")[0]
-    pen.box("met2", link - 0.16, sw_bar[2] - 0.16, driver_p_gate + 0.16, sw_bar[2] + 0.16)
-    pen.box("met2", driver_n_gate - 0.16, 9.5, driver_n_gate + 0.16, sw_bar[2])
-    pen.via(driver_n_gate, 9.5, "met1", "met2")
-    pen.box("met2", driver_p_gate - 0.16, 9.5, driver_p_gate + 0.16, sw_bar[2])
-    pen.via(driver_p_gate, 9.5, "met1", "met2")
 
-    # Well of the switch, from its tap and Mbs to the driver
+    # Tie Mbs's drain to the well tap
     body_x = strip_x(body, "swbody")[0]
     pen.box("met1", body_x - 0.13, body["top"], body_x + 0.13, body_tap + 0.2)
-    driver_body = strip_x(driver_n, "swbody")[0]
-    pen.via(body_x, body_tap + 0.2, "met1", "met3")
-    pen.box("met3", body_x - 0.25, body_tap - 0.05, driver_body + 0.25, body_tap + 0.45)
-    pen.box("met3", driver_body - 0.25, 9.5, driver_body + 0.25, body_tap + 0.45)
-    pen.via(driver_body, 9.5, "met1", "met3")
+    pen.via(body_x, body_tap + 0.2, "met1", "met2")
+    return {"outer": outer, "ring": ring, "switch": switch, "lgsrc_y": lgsrc_y, "lgmid_y": lgmid_y,
+            "gate": (link, sw_bar[2]), "body": (body_x, body_tap + 0.2)}
 
-    # Ground the driver through met3
-    driver_vss = strip_x(driver_n, "vss")[0]
-    pen.box("met1", driver_vss - 0.13, 8.2, driver_vss + 0.13, driver_n["bottom"])
-    pen.via(driver_vss, 8.35, "met1", "met3")
-    pen.box("met3", driver_vss - 0.25, 0.4, driver_vss + 0.25, 8.35)
-    pen.via(driver_vss, 0.4, "met1", "met3")
 
-    # Gain pin to both driver gates
-    gain_n = driver_n["bars"]["gain_hi"]
-    gain_p = driver_p["bars"]["gain_hi"]
-    pen.via(gain_n[1] - 0.165, gain_n[2], "li", "met2")
-    # Driver_p's vdd strip runs up past its gate bar, so the bar leaves sideways.
-    gain_p_x = driver_p["left"] - 0.5
-    pen.box("li", gain_p_x - 0.085, gain_p[2] - 0.085, gain_p[1], gain_p[2] + 0.085)
-    pen.via(gain_p_x, gain_p[2], "li", "met2")
-    gain_y = 11.5
-    pen.box("met2", gain_n[1] - 0.325, gain_n[2], gain_n[1] - 0.005, gain_y + 0.16)
-    pen.box("met2", gain_p_x - 0.16, gain_p[2], gain_p_x + 0.16, gain_y + 0.16)
-    pen.box("met2", gain_n[1] - 0.325, gain_y - 0.16, gain_p_x + 0.16, gain_y + 0.16)
-    gain_x = snap((gain_n[1] + gain_p_x) / 2 + 1.5)
-    pen.via(gain_x, gain_y, "met2", "met3")
-    pen.box("met3", gain_x - 0.25, gain_y, gain_x + 0.25, top_edge)
-    ports["gain_hi"] = ("met3", (gain_x - 0.25, top_edge - 0.5, gain_x + 0.25, top_edge))
+def draw_vcf_tia(layout, band):
+    cell = layout.create_cell("vcf_tia")
+    pen = Pen(layout, cell)
+    bottom = band["top"]
+    resistor_y = bottom + 0.62
 
-    # Supplies
-    ports["vdd"] = ("met1", (nwell_right - 1.4, 16.9, nwell_right - 0.4, 17.6))
-    ports["vss"] = ("met1", (right_edge - 1.0, 0.0, right_edge, 0.8))
-    pen.box("boundary", outer[0], outer[1], right_edge, top_edge)
-    return cell, ports
+    # Inverter and feedforward rows, Mp1 in its own well on rail
+    # Common centroid: Mn3 sits between the halves of Mn2 (D A A B B A A D), and Mp1 between the
+    # halves of Mp4 (D B B B B A x8 B B B B D), so a gradient along a row moves neither current
+    # ratio to first order. D is a dummy tied to its rail. Mp1's well is 1.3 um from the vdd wells
+    # either side, which leaves the pattern as it was.
+    well_left = 0.6
+    side_tap = 0.41
+    tap_space = 0.55
+    gap = 1.9
+    mp4_width = 2 * END_DIFFUSION + 5 * 0.5 + 4 * 0.33
+    mp1_width = 2 * END_DIFFUSION + 8 * 0.35 + 7 * 0.33
+    mp4_left_x = snap(well_left + 0.18 + side_tap + tap_space)
+    mp1_x = snap(mp4_left_x + mp4_width + gap)
+    mp4_right_x = snap(mp1_x + mp1_width + gap)
+    centre = mp1_x + mp1_width / 2
+    nmos_width = 2 * END_DIFFUSION + 8 * 0.15 + 7 * 0.42
+    nmos_y = snap(bottom + 0.87)
+    pmos_y = nmos_y + 5.0 + 1.5
+    nmos = mos_row(pen, snap(centre - nmos_width / 2), nmos_y, 5.0, 0.15,
+                   ["dummy", "iin", "iin", "gate3", "gate3", "iin", "iin", "dummy"],
+                   ["vss", "vss", "tia", "vss", "tia", "vss", "tia", "vss", "vss"],
+                   {"iin": "top", "gate3": "bottom", "dummy": "bottom"}, "n")
+    mp4_left = mos_row(pen, mp4_left_x, pmos_y, 7.5, 0.5, ["dummy", "vbp", "vbp", "vbp", "vbp"],
+                       ["vdd", "vdd", "tia", "vdd", "tia", "vdd"], {"vbp": "top", "dummy": "bottom"}, "p")
+    mp1 = mos_row(pen, mp1_x, pmos_y, 6.0, 0.35, ["iin"] * 8,
+                  ["rail", "tia", "rail", "tia", "rail", "tia", "rail", "tia", "rail"],
+                  {"iin": "bottom"}, "p", lvt=True)
+    mp4_right = mos_row(pen, mp4_right_x, pmos_y, 7.5, 0.5, ["vbp", "vbp", "vbp", "vbp", "dummy"],
+                        ["vdd", "tia", "vdd", "tia", "vdd", "vdd"], {"vbp": "top", "dummy": "bottom"}, "p")
+
+    # Rail bypass and switch gate driver above, in the vdd well
+    xmbp_y = mp4_left["top"] + 1.05
+    xmbp = mos_row(pen, well_left + 0.3, xmbp_y, 5.0, 0.15, ["gain_hi"] * 40, ["vdd", "rail"] * 20 + ["vdd"],
+                   {"gain_hi": "top"}, "p")
+    driver_p = mos_row(pen, xmbp["right"] + 0.5, xmbp["top"] - 2.0, 2.0, 0.15, ["gain_hi"], ["vdd", "swgate"],
+                       {"gain_hi": "top"}, "p")
+    pen.box("psdm", xmbp["right"], driver_p["bottom"] - 0.125, driver_p["left"], driver_p["top"] + 0.125)
+
+    # Wells
+    # vdd takes one well over the bypass with legs down over both halves of Mp4, and Mp1's well on
+    # rail sits between the legs.
+    mp1_well = (mp1["left"] - 0.3, pmos_y - 0.3, mp1["right"] + 0.3, mp1["top"] + 0.76 + 0.18)
+    top_tap = HEIGHT - 0.9
+    vdd_well_right = driver_p["right"] + 0.3
+    pen.box("nwell", well_left, xmbp_y - 0.3, vdd_well_right, HEIGHT)
+    pen.box("nwell", well_left, pmos_y - 0.3, mp4_left["right"] + 0.3, xmbp_y)
+    pen.box("nwell", mp4_right["left"] - 0.3, pmos_y - 0.3, mp4_right["right"] + 0.18 + side_tap + tap_space,
+            xmbp_y)
+    pen.box("nwell", *mp1_well)
+
+    # Well taps
+    tap_strip(pen, xmbp["left"], top_tap, driver_p["right"], top_tap + 0.41, "n")
+    left_tap = mp4_left["left"] - tap_space - side_tap
+    right_tap = mp4_right["right"] + tap_space
+    for x in (left_tap, right_tap):
+        tap_strip(pen, x, pmos_y, x + side_tap, pmos_y + 7.5, "n")
+    mp1_tap = mp1["top"] + 0.35
+    tap_strip(pen, mp1["left"], mp1_tap, mp1["right"], mp1_tap + 0.41, "n")
+
+    # Mp4's sources and side taps meet the bypass's vdd strips on two met1 bars
+    vdd_bar = (mp4_left["top"] + 0.2, xmbp_y - 0.3)
+    for row, tap_x in ((mp4_left, left_tap), (mp4_right, right_tap)):
+        xs = strip_x(row, "vdd") + [tap_x + side_tap / 2]
+        for x in xs:
+            pen.box("met1", x - 0.13, row["top"], x + 0.13, vdd_bar[1])
+        pen.box("met1", min(xs) - 0.13, vdd_bar[0], max(xs) + 0.13, vdd_bar[1])
+        for x in strip_x(xmbp, "vdd"):
+            if min(xs) <= x <= max(xs):
+                pen.box("met1", x - 0.13, vdd_bar[0], x + 0.13, xmbp_y)
+    for x in strip_x(xmbp, "vdd") + strip_x(driver_p, "vdd"):
+        pen.box("met1", x - 0.13, xmbp["top"], x + 0.13, HEIGHT - RAIL_HEIGHT + 0.1)
+
+    # Mp1's sources to its well tap
+    for x in strip_x(mp1, "rail"):
+        pen.box("met1", x - 0.13, mp1["top"], x + 0.13, mp1_tap + 0.1)
+
+    # Resistors
+    rg = resistor(pen, 1.2, resistor_y, 1.0, 0.75)
+    rf = resistor(pen, vdd_well_right + 0.85, resistor_y, 2.0, 14.15)
+    rflg2 = resistor(pen, rf["right"] + 0.84 + 0.2, resistor_y, 6.0, 0.56)
+    rflg1 = resistor(pen, rflg2["left"] + 0.2, rflg2["y2"] + 0.84 + 0.2, 6.0, 1.775)
+
+    # Switch in its deep n-well, with xrr1 and xrr2 above it
+    block = switch_block(pen, rflg2["right"] + 0.5, bottom + 0.25)
+    outer = block["outer"]
+    ring = block["ring"]
+    rr_x = outer[0] + 1.5
+    rr1 = resistor(pen, rr_x, outer[3] + 0.3, 5.73, 2.3)
+    rr2 = resistor(pen, rr1["right"] + 0.84 + 0.2, outer[3] + 0.3, 5.73, 2.3)
+    if rr2["y2"] > HEIGHT:
+        raise ValueError("the rail resistors run past the top edge")
+
+    # Gate driver for the switch, right of the ring
+    driver_n = mos_row(pen, outer[2] + 0.45, ROUTE_Y["fb"], 1.0, 0.15, ["gain_hi", "gain_hi"],
+                       ["swgate", "vss", "swbody"], {"gain_hi": "top"}, "n")
+    if driver_n["right"] > STAGE_WIDTH - 1.2:
+        raise ValueError("the input stage is wider than its share of the core")
+
+    # Rail: rail resistors to the ring, and the ring down to the capacitor's spine
+    for rr in (rr1, rr2):
+        x, y = rr["bottom"]
+        pen.box("met1", x - 1.0, ring[3] - 0.2, x + 1.0, y)
+    pen.box("met1", band["narrow_spine"] - SPINE_WIDTH / 2, band["narrow_top"], band["narrow_spine"] + SPINE_WIDTH / 2,
+            ring[1] + 0.2)
+
+    # Rail bus in met3 from the bypass and Mp1 to the rail resistors
+    bus_y = xmbp_y + 3.75
+    rail_xs = strap(pen, xmbp, "rail", bus_y)
+    pen.box("met3", min(rail_xs) - 0.25, bus_y - 0.25, rr2["bottom"][0] + 0.25, bus_y + 0.25)
+    for x in rail_xs[::4]:
+        pen.via(x, bus_y, "met2", "met3")
+    for rr in (rr1, rr2):
+        x, y = rr["bottom"]
+        pen.via(x, y, "met1", "met3")
+        pen.box("met3", x - 0.25, y, x + 0.25, bus_y)
+    mp1_strap = mp1_tap + 0.205
+    xs = strip_x(mp1, "rail")
+    pen.box("met2", min(xs) - 0.16, mp1_strap - 0.16, max(xs) + 0.16, mp1_strap + 0.16)
+    for x in xs:
+        pen.via(x, mp1_strap, "met1", "met2")
+    riser = snap(centre)
+    pen.via(riser, mp1_strap, "met2", "met3")
+    pen.box("met3", riser - 0.25, mp1_strap, riser + 0.25, bus_y)
+
+    # Sources of the NMOS row down to the capacitor's top tap
+    for x in strip_x(nmos, "vss"):
+        pen.box("met1", x - 0.13, bottom - 0.2, x + 0.13, nmos["bottom"])
+
+    # Drains on tia, joined by a met3 riser that continues into the tia route
+    # The riser is met3, so that the iin wire can pass between the rows in met2.
+    nmos_strap = nmos_y + 4.3
+    strap(pen, nmos, "tia", nmos_strap)
+    pmos_tia = strip_x(mp4_left, "tia") + strip_x(mp1, "tia") + strip_x(mp4_right, "tia")
+    pmos_strap = pmos_y + 0.5
+    pen.box("met2", min(pmos_tia) - 0.16, pmos_strap - 0.3, max(pmos_tia) + 0.16, pmos_strap + 0.3)
+    for x in pmos_tia:
+        pen.via(x, pmos_strap, "met1", "met2")
+    tia_x = strip_x(nmos, "tia")[-1]
+    pen.via(tia_x, nmos_strap, "met2", "met3")
+    pen.via(tia_x, pmos_strap, "met2", "met3")
+    pen.box("met3", tia_x - 0.25, nmos_strap, tia_x + 0.25, ROUTE_Y["tia"])
+    routes = {"tia": tia_x}
+
+    # Inverter gates on iin, with Rg, Rf and Rf_lg2, from the left edge
+    iin_bar = nmos["bars"]["iin"]
+    mp1_bar = mp1["bars"]["iin"]
+    for x in (nmos["gates"][2], nmos["gates"][5]):
+        pen.box("li", x - 0.2, iin_bar[2], x + 0.2, mp1_bar[2])
+    iin_y = iin_bar[2]
+    for x in (iin_bar[0] + 0.2, iin_bar[1] - 0.2):
+        pen.via(x, iin_y, "li", "met2")
+    rflg2_x = rflg2["left"] + 0.2 + 0.5
+    pen.box("met2", 0.0, iin_y - 0.16, rflg2_x + 0.16, iin_y + 0.16)
+    for x, y in (rg["top"], rf["bottom"], (rflg2_x, rflg2["bottom"][1])):
+        pen.via(x, y, "met1", "met2")
+        pen.box("met2", x - 0.16, min(y, iin_y), x + 0.16, max(y, iin_y))
+    ports = {"iin": ("met2", (0.0, iin_y - 0.16, 0.5, iin_y + 0.16))}
+
+    # Feed Mn3 through Rg
+    gate3_bar = nmos["bars"]["gate3"]
+    gate3_x = strip_x(nmos, "tia")[1]
+    rg_x = rg["bottom"][0]
+    pen.via(gate3_x, gate3_bar[2], "li", "met2")
+    pen.box("met2", rg_x - 0.16, gate3_bar[2] - 0.16, gate3_x + 0.16, gate3_bar[2] + 0.16)
+    pen.via(rg_x, gate3_bar[2] + 0.45, "met1", "met2")
+    pen.box("met2", rg_x - 0.16, gate3_bar[2], rg_x + 0.16, gate3_bar[2] + 0.45)
+
+    # Bias the current source from vbp
+    # Each half's gate bar leaves through the gap beside Mp1, because vdd bars cover the row ends.
+    vbp_y = mp4_left["bars"]["vbp"][2]
+    vbp_xs = [snap((mp4_left["right"] + mp1["left"]) / 2), snap((mp1["right"] + mp4_right["left"]) / 2)]
+    left_bar = mp4_left["bars"]["vbp"]
+    right_bar = mp4_right["bars"]["vbp"]
+    pen.box("li", left_bar[1], vbp_y - 0.085, vbp_xs[0] + 0.085, vbp_y + 0.085)
+    pen.box("li", vbp_xs[1] - 0.085, vbp_y - 0.085, right_bar[0], vbp_y + 0.085)
+    for x in vbp_xs:
+        pen.via(x, vbp_y, "li", "met2")
+    pen.box("met2", vbp_xs[0] - 0.16, vbp_y - 0.16, vbp_xs[1] + 0.16, vbp_y + 0.16)
+    pen.via(vbp_xs[1], vbp_y, "met2", "met3")
+    routes["vbp"] = vbp_xs[1]
+
+    # Low-gain path: switch source to Rf_lg2, switch drain to Rf_lg1
+    lg_x = rflg2["right"] - 0.7
+    pen.box("met2", lg_x - 0.16, block["lgsrc_y"] - 0.3, block["switch"]["left"], block["lgsrc_y"] + 0.3)
+    pen.via(lg_x, rflg2["top"][1] - 0.6, "met1", "met2")
+    pen.box("met2", lg_x - 0.16, block["lgsrc_y"], lg_x + 0.16, rflg2["top"][1] - 0.6)
+    lgmid_x = lg_x - 1.0
+    pen.box("met2", lgmid_x - 0.16, block["lgmid_y"] - 0.3, block["switch"]["left"] + 1.0, block["lgmid_y"] + 0.3)
+    pen.box("met2", lgmid_x - 0.16, block["lgmid_y"], lgmid_x + 0.16, rflg1["bottom"][1])
+    pen.via(lgmid_x, rflg1["bottom"][1], "met1", "met2")
+
+    # Feedback node from both feedback resistors
+    # Rf's top end drops to the fb route in met4, across the gain_hi and vbp routes.
+    fb_y = ROUTE_Y["fb"]
+    rf_x, rf_top = rf["top"]
+    pen.via(rf_x, rf_top, "met1", "met4")
+    pen.box("met4", rf_x - 0.25, fb_y, rf_x + 0.25, rf_top)
+    pen.via(rf_x, fb_y, "met3", "met4")
+    pen.via(rflg1["top"][0], fb_y, "met1", "met3")
+    routes["fb"] = rf_x
+
+    # Switch gate from both driver halves
+    gate_x, gate_y = block["gate"]
+    swgate_p = strip_x(driver_p, "swgate")[0]
+    swgate_n = strip_x(driver_n, "swgate")[0]
+    pen.box("met2", swgate_p - 0.16, gate_y - 0.16, swgate_n + 0.16, gate_y + 0.16)
+    pen.box("met2", swgate_p - 0.16, gate_y, swgate_p + 0.16, bus_y)
+    pen.via(swgate_p, bus_y, "met1", "met2")
+    pen.box("met2", swgate_n - 0.16, driver_n["bottom"] + 0.5, swgate_n + 0.16, gate_y)
+    pen.via(swgate_n, driver_n["bottom"] + 0.5, "met1", "met2")
+
+    # Switch well to Mbg
+    body_x, body_y = block["body"]
+    swbody_n = strip_x(driver_n, "swbody")[0]
+    pen.box("met2", body_x - 0.16, body_y - 0.16, swbody_n + 0.16, body_y + 0.16)
+    pen.box("met2", swbody_n - 0.16, driver_n["bottom"] + 0.5, swbody_n + 0.16, body_y)
+    pen.via(swbody_n, driver_n["bottom"] + 0.5, "met1", "met2")
+
+    # Mbg and Mng sources down to the capacitor's wide tap
+    vss_x = strip_x(driver_n, "vss")[0]
+    pen.box("met1", vss_x - 0.13, driver_n["bottom"] - 0.6, vss_x + 0.13, driver_n["bottom"])
+    pen.via(vss_x, driver_n["bottom"] - 0.5, "met1", "met2")
+    pen.box("met2", vss_x - 0.16, band["wide_tap"] + 0.2, vss_x + 0.16, driver_n["bottom"] - 0.5)
+    pen.via(vss_x, band["wide_tap"] + 0.2, "met1", "met2")
+
+    # Gain pin to the bypass, Mpg, Mng and Mbg
+    # The bypass and Mpg share one gate bar, which leaves past Mpg and drops to the route in met4.
+    gain_bar = xmbp["bars"]["gain_hi"]
+    gain_x = snap(driver_p["right"] + 0.4)
+    pen.box("li", gain_bar[0], gain_bar[2] - 0.085, gain_x + 0.085, gain_bar[2] + 0.085)
+    pen.via(gain_x, gain_bar[2], "li", "met4")
+    pen.box("met4", gain_x - 0.25, ROUTE_Y["gain_hi"], gain_x + 0.25, gain_bar[2])
+    pen.via(gain_x, ROUTE_Y["gain_hi"], "met3", "met4")
+    routes["gain_hi"] = gain_x
+    driver_bar = driver_n["bars"]["gain_hi"]
+    driver_gain = snap(driver_n["right"] + 0.4)
+    pen.box("li", driver_bar[0], driver_bar[2] - 0.085, driver_gain + 0.085, driver_bar[2] + 0.085)
+    pen.via(driver_gain, driver_bar[2], "li", "met3")
+    pen.box("met3", driver_gain - 0.25, driver_bar[2], driver_gain + 0.25, ROUTE_Y["gain_hi"])
+    return cell, ports, routes
 
 
 # Converter
 # Rb and Rs are rows of straight 0.69 um segments joined in met1 at alternate ends. Rs runs
-# from inn up to inp, then Rb from inp up to vcm, right-aligned above the three MIM plates.
+# from inn up to inp, then Rb from inp up to vcm, above the Cc and Cs plates.
 SEGMENT_WIDTH = 0.69
 SEGMENT_PITCH = 1.0
 RB_SEGMENTS = 20
@@ -491,57 +689,52 @@ RB_LENGTH = 52.0
 RS_SEGMENTS = 10
 RS_LENGTH = 52.0
 MIM_SIZE = 22.0
+CS_SIZE = 18.4
+CSR_SIZE = 12.0
 
 
-def mim_plate(pen, left, bottom):
+def mim_plate(pen, left, bottom, size=MIM_SIZE):
     # capm with its via3 field and met4 top plate
-    right = left + MIM_SIZE
-    top = bottom + MIM_SIZE
+    right = left + size
+    top = bottom + size
     pen.box("capm", left, bottom, right, top)
     pen.box("met4", left + 0.195, bottom + 0.195, right - 0.195, top - 0.195)
     pen.cuts("via3", left + 0.3, bottom + 0.3, right - 0.3, top - 0.3)
 
 
-def draw_s2d_lpf(layout):
+def draw_s2d_lpf(layout, left, width, band):
     cell = layout.create_cell("s2d_lpf")
     pen = Pen(layout, cell)
     side = Transposed(layout, cell)
-    width = 73.0
-    bank_right = 58.16
+    bank_left = left + 1.0
     bank_bottom = 27.0
     plate_bottom = 2.2
-    cc_lefts = (4.0, 27.2)
-    cs_left = 50.8
-    tia_y = 13.3
+    cc_lefts = (left + 2.0, left + 25.2)
+    cs_left = left + 48.8
 
     def row_bottom(row):
         return bank_bottom + row * SEGMENT_PITCH
 
     count = RS_SEGMENTS + RB_SEGMENTS
-    height = row_bottom(count - 1) + SEGMENT_WIDTH + 0.31
-
-    # Substrate taps on vss along the bottom and left edges
-    tap_strip(pen, 0.125, 0.125, width - 0.125, 0.655, "p")
-    tap_strip(pen, 0.125, 0.125, 0.655, height - 0.125, "p", trim=(0.6, 0.0))
-    pen.box("met1", 0.0, 0.125, width, 0.655)
 
     # Resistor bank, drawn on its side
     lengths = [RS_LENGTH] * RS_SEGMENTS + [RB_LENGTH] * RB_SEGMENTS
+    bank_right = bank_left + max(lengths) + 2 * RES_HEAD
     lefts = []
     for row, length in enumerate(lengths):
-        left = bank_right - length - 2 * RES_HEAD
-        resistor(side, row_bottom(row), left, SEGMENT_WIDTH, length, implants=False)
-        lefts.append(left)
+        segment_left = bank_right - length - 2 * RES_HEAD
+        resistor(side, row_bottom(row), segment_left, SEGMENT_WIDTH, length, implants=False)
+        lefts.append(segment_left)
 
     # Cover each group with its implants, grown to meet the other group at mid-gap
     half_gap = (SEGMENT_PITCH - SEGMENT_WIDTH) / 2
     for first, group in ((0, RS_SEGMENTS), (RS_SEGMENTS, RB_SEGMENTS)):
         last = first + group - 1
-        left = min(lefts[first:first + group])
+        group_left = min(lefts[first:first + group])
         for layer, end, edge in (("rpm", 0.2, 0.29), ("psdm", 0.11, 0.11), ("npc", 0.095, 0.095)):
             below = edge if first == 0 else max(edge, half_gap)
             above = edge if last == count - 1 else max(edge, half_gap)
-            pen.box(layer, left - end, row_bottom(first) - below,
+            pen.box(layer, group_left - end, row_bottom(first) - below,
                     bank_right + end, row_bottom(last) + SEGMENT_WIDTH + above)
 
     # Join the segments, even rows to the next on the left, odd rows on the right
@@ -549,10 +742,10 @@ def draw_s2d_lpf(layout):
         bottom = row_bottom(row) + 0.05
         top = row_bottom(row + 1) + SEGMENT_WIDTH - 0.05
         if row % 2 == 0:
-            left = lefts[row]
-            if lefts[row + 1] != left:
+            segment_left = lefts[row]
+            if lefts[row + 1] != segment_left:
                 raise ValueError(f"rows {row} and {row + 1} differ in length")
-            pen.box("met1", left + 0.03, bottom, left + RES_HEAD + 0.055, top)
+            pen.box("met1", segment_left + 0.03, bottom, segment_left + RES_HEAD + 0.055, top)
         else:
             pen.box("met1", bank_right - RES_HEAD - 0.055, bottom, bank_right - 0.03, top)
 
@@ -566,86 +759,102 @@ def draw_s2d_lpf(layout):
         pen.box("met2", bank_right + 0.4, bottom, width, bottom + SEGMENT_WIDTH)
         ports[name] = ("met2", (width - 0.8, bottom, width, bottom + SEGMENT_WIDTH))
 
-    # Plates, Cc's two on one met3 bottom plate and Cs on its own
-    for left in cc_lefts + (cs_left,):
-        mim_plate(pen, left, plate_bottom)
+    # Plates, Cc's two on one met3 bottom plate, Cs on its own and Csr beside the bank
+    for cc_left in cc_lefts:
+        mim_plate(pen, cc_left, plate_bottom)
     plate_top = plate_bottom + MIM_SIZE
-    pen.box("met3", cc_lefts[0] - 0.2, plate_bottom - 0.2, cc_lefts[1] + MIM_SIZE + 0.2, plate_top + 0.2)
-    pen.box("met4", cc_lefts[0] + 0.195, plate_bottom + 0.195, cc_lefts[1] + MIM_SIZE - 0.195, plate_top - 0.195)
-    pen.box("met3", cs_left - 0.2, 0.9, cs_left + MIM_SIZE + 0.2, plate_top + 0.2)
+    cc_right = cc_lefts[1] + MIM_SIZE
+    pen.box("met3", cc_lefts[0] - 0.2, plate_bottom - 0.2, cc_right + 0.2, plate_top + 0.2)
+    pen.box("met4", cc_lefts[0] + 0.195, plate_bottom + 0.195, cc_right - 0.195, plate_top - 0.195)
+    mim_plate(pen, cs_left, plate_bottom, CS_SIZE)
+    csr_left = bank_right + 0.4 + 0.6 + 1.44
+    csr_bottom = row_bottom(2)
+    mim_plate(pen, csr_left, csr_bottom, CSR_SIZE)
 
-    # Join tia to the Cc top plate at the left edge
-    pen.box("met2", 0.0, tia_y - 0.3, 1.7, tia_y + 0.3)
-    pen.via(1.8, tia_y, "met2", "met4")
-    pen.box("met4", 1.2, tia_y - 0.45, cc_lefts[0] + 0.3, tia_y + 0.45)
-    ports["tia"] = ("met2", (0.0, tia_y - 0.3, 0.8, tia_y + 0.3))
+    # Tie the Cs bottom plate down to the shield
+    # via2 keeps 0.1 um from capm, so the plate's met3 reaches below the capm for the cuts.
+    pen.box("met3", cs_left - 0.2, plate_bottom - 1.0, cs_left + CS_SIZE + 0.2, plate_bottom + CS_SIZE + 0.2)
+    pen.cuts("via2", cs_left + 0.3, plate_bottom - 0.85, cs_left + CS_SIZE - 0.3, plate_bottom - 0.45)
+
+    # Join tia to the Cc top plate from the left
+    tia_join = (left - 0.6, plate_top - 0.6, cc_lefts[0] + 0.6, plate_top - 0.2)
+    pen.box("met4", *tia_join)
 
     # Run inp from the Cc bottom plate over Cs up to the Rs and Rb junction
-    # The met3 run stays 1.4 um above the Cs capm, because capm.11 wants 1.34 um to unrelated met3.
-    riser_x = 64.0
+    riser_x = bank_right + 0.4
     riser_top = row_bottom(RS_SEGMENTS - 1) + SEGMENT_WIDTH
     run_bottom = plate_top + 1.4
-    cc_right = cc_lefts[1] + MIM_SIZE
     pen.box("met3", cc_right - 2.2, plate_top, cc_right + 0.2, run_bottom + 0.6)
     pen.box("met3", cc_right - 2.2, run_bottom, riser_x + 0.6, run_bottom + 0.6)
     pen.box("met3", riser_x, run_bottom, riser_x + 0.6, riser_top)
     middle = row_bottom(RS_SEGMENTS - 1) + SEGMENT_WIDTH / 2
     pen.box("via2", riser_x + 0.2, middle - 0.1, riser_x + 0.4, middle + 0.1)
 
-    # Join inn to the Cs top plate beside the bank
-    inn_x = 59.8
-    middle = row_bottom(0) + SEGMENT_WIDTH / 2
-    pen.via(inn_x, middle, "met2", "met4")
-    pen.box("met4", inn_x - 0.6, plate_top - 0.3, inn_x + 0.7, middle + 0.45)
+    # Join inn to the Cs and Csr top plates
+    inn_x = bank_right - 1.0
+    inn_y = row_bottom(0) + SEGMENT_WIDTH / 2
+    pen.via(inn_x, inn_y, "met1", "met4")
+    pen.box("met4", inn_x - 0.35, plate_bottom + CS_SIZE - 0.6, inn_x + 0.35, inn_y + 0.25)
+    pen.box("met4", inn_x - 0.35, inn_y - 0.25, csr_left + 0.6, inn_y + 0.25)
+    pen.box("met4", csr_left + 0.1, inn_y - 0.25, csr_left + 0.6, csr_bottom + 0.6)
 
-    # Tie the Cs bottom plate down to the vss strip
-    pen.box("met2", cs_left, 0.2, cs_left + MIM_SIZE, 1.45)
-    x = cs_left + 0.5
-    while x + 0.5 < cs_left + MIM_SIZE:
-        pen.box("via2", x, 1.1, x + 0.2, 1.3)
-        pen.box("via1", x + 0.025, 0.315, x + 0.175, 0.465)
-        x += 1.0
-    ports["vss"] = ("met1", (0.0, 0.125, width, 0.655))
-    pen.box("boundary", 0.0, 0.0, width, height)
+    # Csr's bottom plate on rail, down to the capacitor's right spine
+    csr_right = csr_left + CSR_SIZE
+    pen.box("met3", csr_left - 0.2, csr_bottom - 0.2, csr_right + 0.2, csr_bottom + CSR_SIZE + 0.2)
+    # The spine rises above the shield first, because a wide met2 sheet wants 0.28 um to the via.
+    spine_x = band["wide_spine"]
+    via_y = band["wide_tap"] + TAP_HEIGHT + 0.6
+    pen.box("met1", spine_x - SPINE_WIDTH / 2, band["wide_top"], spine_x + SPINE_WIDTH / 2, via_y + 0.2)
+    pen.box("met3", csr_right, csr_bottom - 0.2, spine_x + 0.25, csr_bottom + 0.6)
+    pen.box("met3", spine_x - 0.25, via_y, spine_x + 0.25, csr_bottom + 0.6)
+    pen.via(spine_x, via_y, "met1", "met3")
     return cell, ports
 
 
 # Receiver core
 def draw_rx_core(layout):
-    tia, tia_ports = draw_vcf_tia(layout)
-    converter, converter_ports = draw_s2d_lpf(layout)
     cell = layout.create_cell("rx_core")
     pen = Pen(layout, cell)
+    width = snap(CAP_LEFT + 2 * END_DIFFUSION + WIDE_FINGERS * CAP_LENGTH + (WIDE_FINGERS - 1) * CAP_STRIP
+                 + SPINE_GAP + SPINE_WIDTH + 0.3)
+    capacitor, band = draw_rail_capacitor(layout, width)
+    tia, ports, routes = draw_vcf_tia(layout, band)
+    converter, converter_ports = draw_s2d_lpf(layout, STAGE_WIDTH, width, band)
+    for child in (capacitor, tia, converter):
+        cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(0.0, 0.0)))
+    ports.update(converter_ports)
 
-    # Abut the converter on the input stage's right edge, vss rails in line
-    shift = tia.dbbox().right
-    cell.insert(db.DCellInstArray(tia.cell_index(), db.DTrans(0.0, 0.0)))
-    cell.insert(db.DCellInstArray(converter.cell_index(), db.DTrans(shift, 0.0)))
+    # Rails along the bottom and top edges
+    tap_strip(pen, 0.125, 0.2, width - 0.125, 0.61, "p")
+    pen.box("met1", 0.0, 0.0, width, RAIL_HEIGHT)
+    x = 1.0
+    while x < width - 1.0:
+        pen.via(x, 0.405, "met1", "met2")
+        x += 2.0
+    pen.box("met1", 0.0, HEIGHT - RAIL_HEIGHT, width, HEIGHT)
+    x = 1.0
+    while x < width - 1.0:
+        pen.via(x, HEIGHT - RAIL_HEIGHT / 2, "met1", "met2")
+        x += 2.0
+    ports["vss"] = ("met2", (0.0, 0.0, width, RAIL_HEIGHT))
+    ports["vdd"] = ("met2", (0.0, HEIGHT - RAIL_HEIGHT, width, HEIGHT))
 
-    # Close the gap between the two vss taps
-    pen.box("tap", shift - 0.3, 0.2, shift + 0.3, 0.61)
-    pen.box("psdm", shift - 0.425, 0.075, shift + 0.425, 0.735)
-    pen.box("met1", shift - 0.3, 0.0, shift + 0.3, 0.8)
+    # Routes from the input stage to the right edge
+    for name, start in routes.items():
+        y = ROUTE_Y[name]
+        pen.box("met3", start - 0.25, y - 0.25, width - 0.3, y + 0.25)
+        pen.via(width - 0.55, y, "met2", "met3")
+        ports[name] = ("met2", (width - 0.8, y - 0.2, width, y + 0.2))
 
-    # Join tia to the converter
-    metal, (x1, y1, x2, y2) = tia_ports["tia"]
-    tia_y = (y1 + y2) / 2
-    _, (cx1, cy1, cx2, cy2) = converter_ports["tia"]
-    join_y = (cy1 + cy2) / 2
-    join_x = shift + 0.4
-    pen.box("met3", x2 - 0.5, tia_y - 0.25, join_x + 0.25, tia_y + 0.25)
-    pen.box("met3", join_x - 0.25, tia_y - 0.25, join_x + 0.25, join_y)
-    pen.via(join_x, join_y, "met2", "met3")
+    # tia down to the Cc top plate
+    tia_drop = STAGE_WIDTH - 0.35
+    pen.via(tia_drop, ROUTE_Y["tia"], "met3", "met4")
+    pen.box("met4", tia_drop - 0.25, MIM_SIZE + 1.6, tia_drop + 0.25, ROUTE_Y["tia"])
 
-    # Label the ports in the top cell
-    ports = dict(tia_ports)
-    for name in ("inp", "inn", "vcm"):
-        metal, (x1, y1, x2, y2) = converter_ports[name]
-        ports[name] = (metal, (x1 + shift, y1, x2 + shift, y2))
+    # Label the ports
     for name, (metal, box) in ports.items():
         pen.port(metal, name, *box)
-    bounds = cell.dbbox()
-    pen.box("boundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
+    pen.box("boundary", 0.0, 0.0, width, HEIGHT)
     return cell
 
 
@@ -654,16 +863,7 @@ def main():
     target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/rx_core.gds"
     layout = db.Layout()
     layout.dbu = 0.001
-    name = os.path.splitext(os.path.basename(target))[0]
-    if name == "rx_core":
-        draw_rx_core(layout)
-    else:
-        # Draw one block alone, labelled, for a trial of its own
-        draw = {"vcf_tia": draw_vcf_tia, "s2d_lpf": draw_s2d_lpf}[name]
-        cell, ports = draw(layout)
-        pen = Pen(layout, cell)
-        for port, (metal, box) in ports.items():
-            pen.port(metal, port, *box)
+    draw_rx_core(layout)
     os.makedirs(os.path.dirname(target), exist_ok=True)
     layout.write(target)
     print(f"wrote {target}")
