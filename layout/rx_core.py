@@ -262,7 +262,7 @@ CAP_BOTTOM = 1.15
 WIDE_FINGERS = 30
 NARROW_FINGERS = 12
 STAGE_WIDTH = 57.2
-HEIGHT = 58.5
+HEIGHT = 58.85
 
 # Long routes from the input stage to the right edge, in met3
 # tia runs lowest, next to inp, and vbp highest, away from iin. gain_hi sits between fb and vbp.
@@ -292,7 +292,7 @@ def capacitor_rows(pen, x0, y0, fingers, rows):
     rungs = []
     bottoms = []
     y = y0
-    for row in range(rows):
+    for _ in range(rows):
         rungs.append(y)
         bottoms.append(y + RUNG + HEAD_GAP)
         y += RUNG + HEAD_GAP + CAP_WIDTH + HEAD_GAP
@@ -368,14 +368,14 @@ def draw_rail_capacitor(layout, width):
 
     # Shield on vss over the rows
     # The converter's plates sit above the wide rows, so the shield keeps the rail off inp.
-    pen.box("met2", left_spine, 0.0, wide["right"] + 0.1, tap_y + TAP_HEIGHT)
-    pen.box("met2", left_spine, tap_y, narrow["right"] + 0.1, top)
+    pen.box("met2", 0.0, 0.0, wide["right"] + 0.1, tap_y + TAP_HEIGHT)
+    pen.box("met2", 0.0, tap_y, narrow["right"] + 0.1, top)
     if wide["right"] + SPINE_GAP + SPINE_WIDTH > width:
         raise ValueError("the rail capacitor is wider than the core")
     return cell, {"top": top, "wide_spine": wide["right"] + SPINE_GAP + SPINE_WIDTH / 2,
                   "wide_top": wide["rungs"][-1], "wide_tap": tap_y,
                   "narrow_spine": narrow["right"] + SPINE_GAP + SPINE_WIDTH / 2,
-                  "narrow_right": narrow["right"], "narrow_top": narrow["rungs"][-1]}
+                  "narrow_top": narrow["rungs"][-1]}
 
 
 # Input stage
@@ -442,7 +442,7 @@ def draw_vcf_tia(layout, band):
     # halves of Mp4 (D B B B B A x8 B B B B D), so a gradient along a row moves neither current
     # ratio to first order. D is a dummy tied to its rail. Mp1's well is 1.3 um from the vdd wells
     # either side, which leaves the pattern as it was.
-    well_left = 0.6
+    well_left = 0.7
     side_tap = 0.41
     tap_space = 0.55
     gap = 1.9
@@ -639,7 +639,7 @@ def draw_vcf_tia(layout, band):
     routes["fb"] = rf_x
 
     # Switch gate from both driver halves
-    gate_x, gate_y = block["gate"]
+    gate_y = block["gate"][1]
     swgate_p = strip_x(driver_p, "swgate")[0]
     swgate_n = strip_x(driver_n, "swgate")[0]
     pen.box("met2", swgate_p - 0.16, gate_y - 0.16, swgate_n + 0.16, gate_y + 0.16)
@@ -825,7 +825,10 @@ def draw_rx_core(layout):
     ports.update(converter_ports)
 
     # Rails along the bottom and top edges
-    tap_strip(pen, 0.125, 0.2, width - 0.125, 0.61, "p")
+    # Every shape near an edge either reaches it or keeps half its spacing rule from it, so that
+    # cores can abut and be mirrored. The tap's psdm runs out to the edges for that reason.
+    tap_strip(pen, 0.3, 0.2, width - 0.3, 0.61, "p")
+    pen.box("psdm", 0.0, 0.0, width, 0.735)
     pen.box("met1", 0.0, 0.0, width, RAIL_HEIGHT)
     x = 1.0
     while x < width - 1.0:
