@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 WIDTH = 800
-HEIGHT = 600
+MARGIN = 1.08
 MAX_BYTES = 400_000
 HIDDEN_PURPOSES = {"pin", "label", "boundary"}
 
@@ -94,17 +94,18 @@ def main():
     if not shown:
         fail(f"{gds} has no drawn layers")
 
-    # draw the whole hierarchy to fit
+    # draw the whole hierarchy to fit, with the picture's height following the layout's aspect
+    height = max(200, min(WIDTH, round(WIDTH * box.height() / box.width() * MARGIN)))
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(png), WIDTH, HEIGHT, 0, 2, 0)
+    view.save_image_with_options(str(png), WIDTH, height, 0, 2, 0)
 
     # check the picture
     if not png.is_file():
         fail(f"{png} was not written")
     size = png.stat().st_size
-    print(f"wrote {png}, {WIDTH} by {HEIGHT} pixels, {size / 1000:.0f} kB")
+    print(f"wrote {png}, {WIDTH} by {height} pixels, {size / 1000:.0f} kB")
     if size > MAX_BYTES:
         fail(f"{png} is {size} bytes, over the {MAX_BYTES} byte budget")
 
