@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
 .PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet \
-	idle lg-range channel-startup gain-blanking integration schematic-noise docs op op-runs crossed
+	idle lg-range channel-startup gain-blanking integration schematic-noise docs op op-runs crossed pins
 
 all: main
 
@@ -66,6 +66,10 @@ switch-load: setup
 layout-png: layout
 	@python="$(KLAYOUT_PYTHON)"; python=$${python:-$(PYTHON)}; \
 	$$python scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
+
+# Write the core's pin table for the datasheet
+pins: layout
+	$(PYTHON) scripts/pin_table.py build/gds/rx_core.gds doc/rx_core_pins.md
 
 # Simulate one characterisation bench and tabulate its figures
 # $(1) bench, $(2) corners, $(3) signoff sim options, $(4) figures, $(5) configuration if not
