@@ -259,8 +259,8 @@ def resistor(pen, x0, y0, width, length, implants=True):
 RAIL_HEIGHT = 1.0
 CAP_LEFT = 1.0
 CAP_BOTTOM = 1.15
-WIDE_FINGERS = 30
-NARROW_FINGERS = 12
+WIDE_FINGERS = 31
+NARROW_FINGERS = 10
 STAGE_WIDTH = 57.2
 HEIGHT = 58.85
 
@@ -375,7 +375,7 @@ def draw_rail_capacitor(layout, width):
     return cell, {"top": top, "wide_spine": wide["right"] + SPINE_GAP + SPINE_WIDTH / 2,
                   "wide_top": wide["rungs"][-1], "wide_tap": tap_y,
                   "narrow_spine": narrow["right"] + SPINE_GAP + SPINE_WIDTH / 2,
-                  "narrow_top": narrow["rungs"][-1]}
+                  "narrow_right": narrow["right"], "narrow_top": narrow["rungs"][-1]}
 
 
 # Input stage
@@ -429,6 +429,38 @@ def switch_block(pen, ox, oy):
     pen.via(body_x, body_tap + 0.2, "met1", "met2")
     return {"outer": outer, "ring": ring, "switch": switch, "lgsrc_y": lgsrc_y, "lgmid_y": lgmid_y,
             "gate": (link, sw_bar[2]), "body": (body_x, body_tap + 0.2)}
+
+
+def pfet_switch(pen, band, block):
+    # pfet beside the switch, under the ring, in an n-well on rail merged with the ring's bottom side
+    # The narrow capacitor row ends short of the ring to leave room for it. A tap strip on its left
+    # side ties the well to the capacitor's spine, which is also rail.
+    tap_x = snap(band["narrow_right"] + 1.0)
+    y0 = snap(band["wide_tap"] + TAP_HEIGHT + 0.96)
+    pfet = mos_row(pen, snap(tap_x + 0.41 + 0.27), y0, 10.0, 0.35, ["gain_hi"] * 10,
+                   ["lgsrc", "lgmid"] * 5 + ["lgsrc"], {"gain_hi": "bottom"}, "p", lvt=True)
+    tap_strip(pen, tap_x, y0, tap_x + 0.41, y0 + 10.0, "n")
+    pen.box("nsdm", tap_x + 0.41, y0 - 0.125, pfet["left"] - 0.125, y0 + 10.125)
+    pen.box("met1", band["narrow_spine"], y0, tap_x + 0.2, y0 + 10.0)
+    outer = block["outer"]
+    pen.box("nwell", tap_x - 0.2, y0 - 0.76, pfet["right"] + 0.3, outer[1] + 0.4)
+
+    # Sources and drains on met2 straps, up to the switch's own
+    # lgsrc rises in met2 straight onto the switch's source strap. lgmid rises in met3, because it
+    # crosses that strap on the way to the switch's drain strap.
+    lgsrc_y = y0 + 10.0 - 0.5
+    lgmid_y = y0 + 10.0 - 1.5
+    strap(pen, pfet, "lgsrc", lgsrc_y)
+    strap(pen, pfet, "lgmid", lgmid_y)
+    src_x = strip_x(pfet, "lgsrc")[1]
+    mid_x = strip_x(pfet, "lgmid")[2]
+    if not block["switch"]["left"] < src_x < mid_x < block["switch"]["right"]:
+        raise ValueError("the pfet's risers miss the switch's straps")
+    pen.box("met2", src_x - 0.16, lgsrc_y, src_x + 0.16, block["lgsrc_y"])
+    pen.via(mid_x, lgmid_y, "met2", "met3")
+    pen.box("met3", mid_x - 0.25, lgmid_y, mid_x + 0.25, block["lgmid_y"])
+    pen.via(mid_x, block["lgmid_y"], "met2", "met3")
+    return pfet
 
 
 def draw_vcf_tia(layout, band):
@@ -521,6 +553,7 @@ def draw_vcf_tia(layout, band):
 
     # Switch in its deep n-well, with xrr1 and xrr2 above it
     block = switch_block(pen, rflg2["right"] + 0.5, bottom + 0.25)
+    pfet = pfet_switch(pen, band, block)
     outer = block["outer"]
     ring = block["ring"]
     rr_x = outer[0] + 1.5
@@ -656,8 +689,12 @@ def draw_vcf_tia(layout, band):
     pen.via(swbody_n, driver_n["bottom"] + 0.5, "met1", "met2")
 
     # Mbg and Mng sources down to the capacitor's wide tap
+    # A substrate tap below the driver keeps it within 15 um of one, as the narrow capacitor row's
+    # top tap ends short of the ring.
     vss_x = strip_x(driver_n, "vss")[0]
-    pen.box("met1", vss_x - 0.13, driver_n["bottom"] - 0.6, vss_x + 0.13, driver_n["bottom"])
+    driver_tap = driver_n["bottom"] - 1.4
+    tap_strip(pen, driver_n["left"], driver_tap, driver_n["right"], driver_tap + 0.41, "p")
+    pen.box("met1", vss_x - 0.13, driver_tap + 0.2, vss_x + 0.13, driver_n["bottom"])
     pen.via(vss_x, driver_n["bottom"] - 0.5, "met1", "met2")
     pen.box("met2", vss_x - 0.16, band["wide_tap"] + 0.2, vss_x + 0.16, driver_n["bottom"] - 0.5)
     pen.via(vss_x, band["wide_tap"] + 0.2, "met1", "met2")
@@ -676,6 +713,14 @@ def draw_vcf_tia(layout, band):
     pen.box("li", driver_bar[0], driver_bar[2] - 0.085, driver_gain + 0.085, driver_bar[2] + 0.085)
     pen.via(driver_gain, driver_bar[2], "li", "met3")
     pen.box("met3", driver_gain - 0.25, driver_bar[2], driver_gain + 0.25, ROUTE_Y["gain_hi"])
+
+    # Gain pin down to the pfet's gate bar, in met2 beside the ring and met1 under the row
+    pfet_bar = pfet["bars"]["gain_hi"]
+    pfet_gate = pfet["gates"][-1]
+    pen.via(pfet_gate, pfet_bar[2], "li", "met1")
+    pen.box("met1", pfet_gate - 0.145, pfet_bar[2] - 0.145, driver_gain + 0.16, pfet_bar[2] + 0.145)
+    pen.via(driver_gain, pfet_bar[2], "met1", "met2")
+    pen.box("met2", driver_gain - 0.16, pfet_bar[2], driver_gain + 0.16, driver_bar[2])
     return cell, ports, routes
 
 
