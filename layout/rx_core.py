@@ -112,10 +112,13 @@ def snap(value):
 END_DIFFUSION = 0.31
 HEAD_GAP = 0.16
 HEAD_LENGTH = 0.33
+HALF_GAP = 0.4
 
 
-def mos_row(pen, x0, y0, width, length, gates, nets, heads, kind, lvt=False):
+def mos_row(pen, x0, y0, width, length, gates, nets, heads, kind, lvt=False, halves=None):
     # Heads of neighbouring gates on one side need 0.21 um of poly space
+    # halves gives a net's strips met1 over one half of their length only, "top" or "bottom", so
+    # that strips of two nets side by side do not face each other in met1.
     inner = 0.42 if length < 0.33 else 0.33
     head_width = max(length, 0.33)
     count = len(gates)
@@ -142,11 +145,17 @@ def mos_row(pen, x0, y0, width, length, gates, nets, heads, kind, lvt=False):
             x += length
 
     # Source and drain contacts
-    for centre in strips:
+    for centre, net in zip(strips, nets):
         pen.cuts("licon", centre - 0.085, y0 + 0.08, centre + 0.085, top - 0.08)
         pen.box("li", centre - 0.085, y0, centre + 0.085, top)
-        pen.cuts("mcon", centre - 0.085, y0 + 0.1, centre + 0.085, top - 0.1)
-        pen.box("met1", centre - 0.13, y0, centre + 0.13, top)
+        low, high = y0, top
+        half = (halves or {}).get(net)
+        if half == "top":
+            low = snap(y0 + width / 2 + HALF_GAP / 2)
+        elif half == "bottom":
+            high = snap(y0 + width / 2 - HALF_GAP / 2)
+        pen.cuts("mcon", centre - 0.085, low + 0.1, centre + 0.085, high - 0.1)
+        pen.box("met1", centre - 0.13, low, centre + 0.13, high)
 
     # Gate fingers with heads
     middles = {"top": snap(top + HEAD_GAP + HEAD_LENGTH / 2),
@@ -438,7 +447,8 @@ def pfet_switch(pen, band, block):
     tap_x = snap(band["narrow_right"] + 1.0)
     y0 = snap(band["wide_tap"] + TAP_HEIGHT + 0.96)
     pfet = mos_row(pen, snap(tap_x + 0.41 + 0.27), y0, 10.0, 0.35, ["gain_hi"] * 10,
-                   ["lgsrc", "lgmid"] * 5 + ["lgsrc"], {"gain_hi": "bottom"}, "p", lvt=True)
+                   ["lgsrc", "lgmid"] * 5 + ["lgsrc"], {"gain_hi": "bottom"}, "p", lvt=True,
+                   halves={"lgsrc": "top", "lgmid": "bottom"})
     tap_strip(pen, tap_x, y0, tap_x + 0.41, y0 + 10.0, "n")
     pen.box("nsdm", tap_x + 0.41, y0 - 0.125, pfet["left"] - 0.125, y0 + 10.125)
     pen.box("met1", band["narrow_spine"], y0, tap_x + 0.2, y0 + 10.0)
@@ -449,7 +459,7 @@ def pfet_switch(pen, band, block):
     # lgsrc rises in met2 straight onto the switch's source strap. lgmid rises in met3, because it
     # crosses that strap on the way to the switch's drain strap.
     lgsrc_y = y0 + 10.0 - 0.5
-    lgmid_y = y0 + 10.0 - 1.5
+    lgmid_y = y0 + 0.5
     strap(pen, pfet, "lgsrc", lgsrc_y)
     strap(pen, pfet, "lgmid", lgmid_y)
     src_x = strip_x(pfet, "lgsrc")[1]

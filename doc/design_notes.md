@@ -444,3 +444,40 @@ The supply rejection comes from `signoff sim benches/characterisation.toml psrr 
 | ss_hot | 29.6 uA/V | 138 MHz | 29.9 uA/V | 182 MHz |
 | ff_cold | 43.9 uA/V | 219 MHz | 44.6 uA/V | 251 MHz |
 | ff_hot | 45.5 uA/V | 200 MHz | 46.1 uA/V | 219 MHz |
+
+## Layout with the low-gain pfet
+
+The pfet beside the low-gain switch (xmswp) is drawn by layout/rx_core.py directly below the switch's deep n-well ring. Its n-well joins the bottom side of the ring, which is on rail, and an n tap along its left side ties it to the rail capacitor's spine as well, so neither its well nor its wiring comes near vdd. Its ten 10 um fingers run upright, lgsrc rises about 4 um in met2 onto the switch's source strap, and lgmid rises in met3 onto the switch's drain strap, because it crosses the source strap on the way. gain_hi comes down beside the ring in met2 from the switch's gate driver. No space of that size was free near the switch, so two fingers of xcr moved from the row under the input stage to the two wide rows (31, 31 and 10 fingers, 72 as before). The core now measures 136.52 by 58.85 um (8,034 um2). The pins keep their edges and their offsets, and only the vdd and vss rails grew with the width.
+
+### Failures met
+
+- LU.2 (Magic): Mng and Mbg sat 15.9 um from the nearest substrate tap once the shortened capacitor row no longer reached the ring. A p tap on vss now sits below the driver.
+- Bandwidth: with met1 over the whole length of every strip, the extraction carried 12.8 fF more between lgmid and lgsrc than the previous layout, and that coupling sits across Rf in high gain. The high-gain bandwidth at tt fell from 465.1 to 422.9 MHz, and a copy of that extraction with the added coupling removed read 457.4 MHz. The lgsrc strips now carry met1 over their top half only and the lgmid strips over their bottom half, each with its strap at that end, so no two met1 strips of different nets face each other. The added coupling fell to 6.1 fF, most of it between the li strips, and the bandwidth at tt now reads 440.7 MHz. The li that carries the rest of each strip's current adds series resistance, which the capacitance-only extraction of the sign-off does not simulate. With Magic's resistance extraction switched on, the low-gain transimpedance at fs_cold read 49.70 dBOhm with half strips against 49.65 dBOhm with full ones.
+
+The 465.1 MHz comes from `signoff sim signoff/rx_channel.toml ac --corner tt` on a copy of the project with the previous script and without xmswp in its schematic. The resistance runs used copies of the project with `parasitics = "rc"` on rx_core, and `signoff sim benches/crossed.toml ac --corner fs_cold`. None of these copies is kept. The mirrored arrays of the abutment check were not run again, because no shape of the new device lies near an edge.
+
+### Wire resistance in the low-gain path
+
+The same copies show that the capacitance-only extraction reads the low-gain transimpedance about 2 dB low. With resistance extracted, the previous layout read 47.55 against 45.47 dBOhm at tt, and the new one 49.65 against 47.57 dBOhm at fs_cold. A nodal solution of the extracted resistor network puts 16.4 ohm of wiring between the two heads of Rf_lg, which explains only part of the rise. No run has located the rest. The sign-off and the rows above use the capacitance-only extraction.
+
+### Rows on the extracted core
+
+`signoff run signoff/rx_core.toml` ends SIGNOFF PASS, with core_converter_pole at 0.746 MHz at ff_cold (0.437 to 0.746 MHz over the corners) and the planted Rs fault caught at 1.469 MHz. `signoff sim signoff/rx_channel.toml ac` on the extracted core reads the figures below. The whole channel sign-off was not rerun.
+
+| corner | tz_hg | bw_hg | tz_lg |
+|---|---|---|---|
+| tt | 74.92 dBOhm | 440.7 MHz | 45.43 dBOhm |
+| ss_hot | 76.30 dBOhm | 376.8 MHz | 47.08 dBOhm |
+| ff_hot | 72.27 dBOhm | 408.5 MHz | 42.53 dBOhm |
+
+On the schematic the pfet costs 5 MHz at tt (570.5 against 575.5 MHz, `--schematic` with and without xmswp), so most of the bandwidth lost since the previous layout comes from its drawn strips.
+
+`signoff sim benches/characterisation.toml psrr --corner CORNER`, run one corner at a time on the extracted core, reads the supply rejection below. It improved at every corner. The pfet itself brings the change, because the schematic at tt reads 30.3 uA/V with it and 36.9 uA/V without it.
+
+| corner | worst | at |
+|---|---|---|
+| tt | 29.5 uA/V | 174 MHz |
+| ss_cold | 34.1 uA/V | 6.0 MHz |
+| ss_hot | 24.5 uA/V | 5.0 MHz |
+| ff_cold | 36.4 uA/V | 209 MHz |
+| ff_hot | 38.0 uA/V | 191 MHz |
