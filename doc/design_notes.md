@@ -458,7 +458,7 @@ The 465.1 MHz comes from `signoff sim signoff/rx_channel.toml ac --corner tt` on
 
 ### Wire resistance in the low-gain path
 
-The same copies show that the capacitance-only extraction reads the low-gain transimpedance about 2 dB low. With resistance extracted, the previous layout read 47.55 against 45.47 dBOhm at tt, and the new one 49.65 against 47.57 dBOhm at fs_cold. A nodal solution of the extracted resistor network puts 16.4 ohm of wiring between the two heads of Rf_lg, which explains only part of the rise. No run has located the rest. The sign-off and the rows above use the capacitance-only extraction.
+The same copies show that the capacitance-only extraction reads the low-gain transimpedance about 2 dB low. With resistance extracted, the previous layout read 47.55 against 45.47 dBOhm at tt, and the new one 49.70 against 47.57 dBOhm at fs_cold. A nodal solution of the extracted resistor network puts 16.4 ohm of wiring between the two heads of Rf_lg, which explains only part of the rise. No run has located the rest. The sign-off and the rows above use the capacitance-only extraction.
 
 ### Rows on the extracted core
 
