@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
 .PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet \
-	idle lg-range channel-startup gain-blanking integration schematic-noise docs op op-runs crossed pins
+	idle lg-range channel-startup gain-blanking integration schematic-noise docs op op-runs crossed pins rc
 
 all: main
 
@@ -66,6 +66,12 @@ switch-load: setup
 layout-png: layout
 	@python="$(KLAYOUT_PYTHON)"; python=$${python:-$(PYTHON)}; \
 	$$python scripts/layout_png.py build/gds/rx_core.gds doc/rx_core_layout.png
+
+# Run the low-gain rows with the core's wire resistance extracted at every corner
+rc: RESULTS := build/rc
+rc: setup layout
+	$(call characterise,ac,$(CORNERS),--out build/rc/ac/$$corner,tz_hg_dbohm bw_hg_mhz tz_lg_dbohm gain_step_db,benches/rc.toml)
+	$(call characterise,pulse_lg,$(CORNERS),--out build/rc/pulse_lg/$$corner,peak_error_pct,benches/rc.toml)
 
 # Write the core's pin table for the datasheet
 pins: layout
