@@ -4,25 +4,17 @@
 import argparse
 import csv
 import os
-import re
 import sys
 from pathlib import Path
 
 import rundata
 
+# the netlist reader and the core's roles are shared with the model
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.netlist import CORE_ROLES, CORE_SWITCHES, NetlistError, locate, named, read_netlist  # noqa: E402
+
 # levels must move less than this in the last microsecond of the transient
 SETTLED_MV = 1.0
-
-# core devices by the net on their gate and their type
-# Extraction renumbers the core's devices one finger each, so the core is classified by role.
-CORE_ROLES = {
-    ("iin", "pfet"): ("Mp1", "inverter"),
-    ("iin", "nfet"): ("Mn2", "inverter"),
-    ("gate3", "nfet"): ("Mn3", "feedforward"),
-    ("vbp", "pfet"): ("Mp4", "feedforward source"),
-}
-# The low-gain switch, its two body switches and its gate driver are switches.
-CORE_SWITCHES = ("swgate", "gain_hi")
 
 # devices outside the core keep their schematic names
 ROLES = {
@@ -52,86 +44,8 @@ EXCLUDED = {
 }
 
 
-class MarginError(Exception):
+class MarginError(NetlistError):
     pass
-
-
-def statements(text):
-    """Return the element and subcircuit lines of a SPICE file, lower case, continuations joined."""
-    lines, control = [], False
-    for count, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s\$", raw, maxsplit=1)[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith(".control"):
-            control = True
-        elif line.startswith(".endc"):
-            control = False
-        elif control:
-            continue
-        elif line.startswith("+"):
-            if not lines:
-                raise MarginError(f"line {count}: continuation with nothing before it")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_netlist(*texts):
-    """Return the subcircuits (ports, instances) and the top-level instances of the given files."""
-    subcircuits, top, current = {}, [], None
-    for text in texts:
-        for line in statements(text):
-            tokens = line.split()
-            if tokens[0] == ".subckt":
-                if len(tokens) < 2:
-                    raise MarginError(f"subcircuit without a name: {line}")
-                ports = [token for token in tokens[2:] if "=" not in token]
-                current = []
-                subcircuits[tokens[1]] = (ports, current)
-            elif tokens[0] == ".ends":
-                current = None
-            elif tokens[0].startswith("x"):
-                positional = [token for token in tokens[1:] if "=" not in token]
-                if len(positional) < 2:
-                    raise MarginError(f"instance without nodes or cell: {line}")
-                instance = (tokens[0], positional[:-1], positional[-1])
-                (top if current is None else current).append(instance)
-    return subcircuits, top
-
-
-def locate(netlist, device):
-    """Return the cells above a simulated MOS device and its drain, gate and source nets."""
-    subcircuits, instances = netlist
-    parts = device.lower().split(".")
-    if len(parts) < 3 or parts[0] != "m":
-        raise MarginError(f"{device}: not a MOS device inside an instance")
-
-    # walk down the instances, naming each net after its highest appearance
-    nets, prefix, cells = {}, "", []
-    for depth, name in enumerate(parts[1:-1]):
-        found = [instance for instance in instances if instance[0] == name]
-        if not found:
-            raise MarginError(f"{device}: no instance {name} in {cells[-1] if cells else 'the deck'}")
-        _, nodes, cell = found[0]
-        flat = [nets.get(node, node if node == "0" else prefix + node) for node in nodes]
-        if cell in subcircuits:
-            ports, instances = subcircuits[cell]
-            if len(ports) != len(flat):
-                raise MarginError(f"{device}: {name} gives {len(flat)} nodes to {cell}, which has {len(ports)}")
-            nets, prefix = dict(zip(ports, flat)), prefix + name + "."
-            cells.append(cell)
-        elif depth == len(parts) - 3 and "fet" in cell and len(flat) == 4:
-            return cells, cell, flat[:3]
-        else:
-            raise MarginError(f"{device}: {name} is a {cell}, not a MOS device of the kit")
-    raise MarginError(f"{device}: ends in a subcircuit")
-
-
-def local(net):
-    """Return a net's own name, without its instance path or Magic's instance prefix."""
-    return net.split(".")[-1]
 
 
 def classify(cells, cell, nets, name):
@@ -151,10 +65,10 @@ def classify(cells, cell, nets, name):
     # name the core's devices by their gate
     if block == "rx_core":
         for switch in CORE_SWITCHES:
-            if re.fullmatch(rf"(\w+_)?{switch}", local(gate)):
+            if named(gate, switch):
                 return block, "Msw, Mbs, Mbg, Mpg, Mng", "", "low-gain switch, its body switches and gate driver"
         for (role_gate, role_kind), (device, role) in CORE_ROLES.items():
-            if kind == role_kind and re.fullmatch(rf"(\w+_)?{role_gate}", local(gate)):
+            if kind == role_kind and named(gate, role_gate):
                 return block, device, role, None
         raise MarginError(f"{name}: no role for a core {kind} with its gate on {gate}")
 
@@ -255,7 +169,7 @@ def main(argv=None):
     try:
         rows = margins(arguments.folder)
         output_swing = swing(rows)
-    except (MarginError, rundata.RunDataError) as error:
+    except (NetlistError, rundata.RunDataError) as error:
         print(f"Error: {error}")
         return 1
 
