@@ -2,12 +2,14 @@
 
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from .blocks import cascade_noise, cascade_offset, current_at_error, integrated_noise
+from .blocks import Rail, cascade_noise, cascade_offset, current_at_error, integrated_noise, upper_corner
 from .characterise import measure
+from .netlist import NetlistError
 from .spice import Runner, SimulationError
 
 REFERENCE = 20e6
@@ -21,11 +23,22 @@ def db(value):
     return 20 * np.log10(abs(value))
 
 
+def percent(value, reference):
+    return (value / reference - 1) * 100
+
+
 def predict(corner, channel_figures):
     """The model's figures at one corner, with its error against the transistor channel."""
     high, low = corner.high, corner.low
     tz_high = abs(high.transimpedance(REFERENCE))
     tz_low = abs(low.transimpedance(REFERENCE))
+    bw_high = high.bandwidth()
+    stage_bw = high.stage.bandwidth()
+    r_f, r_lg, r_on_lg = corner.points["lg"].feedback()
+
+    # the same channel with Mp1's source on vdd, for what the rail's impedance does
+    stiff_high = replace(high, stage=replace(high.stage, rail=Rail(0.0, 0.0)))
+    stiff_low = replace(low, stage=replace(low.stage, rail=Rail(0.0, 0.0)))
 
     # input-referred noise, 1 MHz to 1 GHz
     output_noise = cascade_noise(corner.noise_frequency, corner.core_noise, corner.gain_stage_noise,
@@ -44,7 +57,7 @@ def predict(corner, channel_figures):
         "stage_tz_hg_dbohm": db(high.stage.transimpedance_dc()),
         "stage_tz_lg_dbohm": db(low.stage.transimpedance_dc()),
         "core_tz_error_db": db(high.stage.transimpedance(REFERENCE)) - db(corner.core_tz["high"]),
-        "bw_hg_mhz": high.bandwidth() / 1e6,
+        "bw_hg_mhz": bw_high / 1e6,
         "bw_lg_mhz": low.bandwidth() / 1e6,
         "gain_stage_hg": high.gain_stage.gain_dc,
         "gain_stage_lg": low.gain_stage.gain_dc,
@@ -61,6 +74,28 @@ def predict(corner, channel_figures):
         "dynamic_range": current_10pct / noise_rms * gain_ratio,
         "tz_error_db": db(tz_high) - db(channel_figures["channel_tz_hg"]),
         "tz_lg_error_db": db(tz_low) - db(channel_figures["channel_tz_lg"]),
+        "channel_bw_hg_mhz": channel_figures["channel_bw_hg"] / 1e6,
+        "bw_error_pct": percent(bw_high, channel_figures["channel_bw_hg"]),
+        "stage_bw_mhz": stage_bw / 1e6,
+        "core_bw_mhz": corner.core_bandwidth / 1e6,
+        "stage_bw_error_pct": percent(stage_bw, corner.core_bandwidth),
+        "gm1_ms": high.stage.gm1 * 1e3,
+        "gm1_rail_ms": high.stage.gm1_dc() * 1e3,
+        "gm2_ms": high.stage.gm2 * 1e3,
+        "gm3_ms": high.stage.gm3 * 1e3,
+        "r_out_ohm": high.stage.r_out_dc(),
+        "rail_hg_ohm": high.stage.rail.r,
+        "rail_lg_ohm": low.stage.rail.r,
+        "rail_pf": high.stage.rail.c * 1e12,
+        "rf_ohm": r_f,
+        "rf_lg_ohm": r_lg,
+        "ron_lg_ohm": r_on_lg,
+        "rf_eff_lg_ohm": low.stage.r_f_eff_dc(),
+        "gm12_rf_eff_lg": (low.stage.gm1_dc() + low.stage.gm2) * low.stage.r_f_eff_dc(),
+        "rail_tz_db": db(tz_high) - db(stiff_high.transimpedance(REFERENCE)),
+        "rail_tz_lg_db": db(tz_low) - db(stiff_low.transimpedance(REFERENCE)),
+        "rail_bw_pct": percent(bw_high, stiff_high.bandwidth()),
+        "rail_stage_bw_pct": percent(stage_bw, stiff_high.stage.bandwidth()),
     }
 
 
@@ -81,10 +116,12 @@ def main():
         corner = measure(runner, vdd, log)
 
         # whole channel on transistors
-        log("channel at 20 MHz")
+        log("channel on transistors")
         channel = runner.run("channel", "channel", ["channel_tz_hg", "channel_tz_lg"], corner.levels)
+        frequency, [magnitude] = runner.table("channel_tz.txt", 1)
+        channel["channel_bw_hg"] = upper_corner(frequency, magnitude)
         figures = predict(corner, channel)
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, NetlistError, ValueError) as error:
         log(f"failed: {error}")
         return 1
 

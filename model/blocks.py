@@ -23,40 +23,145 @@ def at(polynomial, frequency):
     return polynomial(2j * np.pi * np.asarray(frequency) * T_UNIT)
 
 
+def laplace(frequency):
+    return 2j * np.pi * np.asarray(frequency, dtype=float)
+
+
+@dataclass
+class Rail:
+    """Mp1's local rail: its resistance from vdd and its capacitance to ground."""
+    r: float  # the resistors, with the bypass in parallel when it conducts
+    c: float  # mostly the MOS capacitor's gate
+
+    def impedance(self, frequency):
+        return self.r / (1 + laplace(frequency) * self.r * self.c)
+
+
+@dataclass
+class Tee:
+    """A node that a driver holds, coupled to both ends of the switch, as the switch's gate or body."""
+    c_mid: float          # to lgmid
+    c_src: float          # to lgsrc
+    c_ground: float
+    g_ground: float       # its driver
+    g_src: float = 0.0    # a body switch to lgsrc
+    g_mid: float = 0.0
+
+    def admittances(self, frequency):
+        """Bridge from lgmid to lgsrc and the shunts at lgmid and lgsrc that the node leaves (Y-delta)."""
+        s = laplace(frequency)
+        y_mid = self.g_mid + s * self.c_mid
+        y_src = self.g_src + s * self.c_src
+        y_ground = self.g_ground + s * self.c_ground
+        total = y_mid + y_src + y_ground
+        return y_mid * y_src / total, y_mid * y_ground / total, y_src * y_ground / total
+
+
+@dataclass
+class LowGainBranch:
+    """Rf_lg in two parts either side of the switch: fb to lgmid, and lgsrc to iin."""
+    r_mid: float      # fb to lgmid
+    r_src: float      # lgsrc to iin
+    g_switch: float   # the switch's channel, 1 / Ron when it is closed
+    c_switch: float   # lgmid to lgsrc
+    c_mid: float      # lgmid to ground
+    c_src: float      # lgsrc to ground
+    tees: tuple = ()  # the switch's gate and body
+
+    def admittances(self, frequency):
+        """Bridge from tia to iin and the shunts at tia and iin that the branch adds."""
+        s = laplace(frequency)
+        bridge = self.g_switch + s * self.c_switch
+        mid, src = s * self.c_mid, s * self.c_src
+        for tee in self.tees:
+            tee_bridge, tee_mid, tee_src = tee.admittances(frequency)
+            bridge, mid, src = bridge + tee_bridge, mid + tee_mid, src + tee_src
+
+        # the pi from lgmid to lgsrc, seen through the series parts of Rf_lg
+        determinant = mid * src + bridge * (mid + src)
+        series = 1 + self.r_mid * (mid + bridge) + self.r_src * (src + bridge) + self.r_mid * self.r_src * determinant
+        return bridge / series, (mid + self.r_src * determinant) / series, (src + self.r_mid * determinant) / series
+
+    def conductance_dc(self):
+        return np.real(self.admittances(0.0)[0])
+
+
 @dataclass
 class InputStage:
-    """VCF input stage closed by Rf (Rf_eff in low gain), driven by the photodiode."""
-    gm: float       # gm1 + gm2 + gm3
-    gm_delay: float # time constant of gm, mostly Rg and Mn3's gate
-    r_out: float    # output resistance at tia
-    r_f: float      # feedback resistance from fb to iin
-    c_f: float      # capacitance across Rf, mostly the open low-gain switch
-    c_m: float      # device capacitance from iin to tia
+    """VCF input stage closed by Rf and the low-gain branch, driven by the photodiode."""
+    gm1: float      # Mp1
+    gm2: float      # Mn2
+    gm3: float      # Mn3, behind Rg
+    gds1: float     # Mp1's output conductance
+    g_out: float    # output conductance of Mn2, Mn3 and Mp4
+    r_f: float      # Rf, from fb to iin
+    r_g: float      # Rg, from iin to Mn3's gate
+    c_g3: float     # Mn3's gate to ground
+    c_t: float      # transcapacitance from iin to the current out of tia, besides c_m
+    c_m: float      # capacitance from iin to tia
     c_in: float     # capacitance from iin to ground, besides the photodiode
-    c_out: float    # capacitance from tia and fb to ground, the converter's load included
+    c_out: float    # capacitance from tia to ground, the converter's load included
+    rail: Rail      # Mp1's source; zero resistance for a source on vdd
+    branch: LowGainBranch
+
+    def degeneration(self, frequency):
+        """Mp1's share that the rail leaves, 1 / (1 + (gm1 + gds1) Z_rail)."""
+        return 1 / (1 + (self.gm1 + self.gds1) * self.rail.impedance(frequency))
+
+    def gm1_dc(self):
+        return self.gm1 * np.real(self.degeneration(0.0))
+
+    def gm_dc(self):
+        return self.gm1_dc() + self.gm2 + self.gm3
+
+    def r_out_dc(self):
+        return 1 / (self.gds1 * np.real(self.degeneration(0.0)) + self.g_out)
+
+    def r_f_eff_dc(self):
+        return 1 / (1 / self.r_f + self.branch.conductance_dc())
 
     def transimpedance_dc(self):
-        return (1 - self.gm * self.r_f) / (self.gm + 1 / self.r_out)
+        gm, r_out, r_f = self.gm_dc(), self.r_out_dc(), self.r_f_eff_dc()
+        return (1 - gm * r_f) / (gm + 1 / r_out)
 
     def light_transimpedance_dc(self):
         # light draws current out of iin, so tia moves against the current that the expression injects
         return -self.transimpedance_dc()
 
-    def polynomials(self):
-        """Numerator and denominator of tia over the current out of the photodiode."""
-        g_f = poly_s(self.c_f + self.c_m, 1 / self.r_f)
-        photodiode = poly_s(C_PD * R_PD, 1.0)
-        delay = poly_s(self.gm_delay, 1.0)
-        y_in = poly_s(C_PD, 0.0) + poly_s(self.c_in, 0.0) * photodiode + g_f * photodiode
-        y_out = poly_s(self.c_out, 1 / self.r_out) + g_f
-
-        # forward admittance gm / delay - g_f, with both sides multiplied by delay
-        forward = poly_s(float(self.gm)) - g_f * delay
-        return forward, y_in * y_out * delay + g_f * forward * photodiode
+    def admittances(self, frequency):
+        """Forward transadmittance, feedback from tia to iin, and iin's and tia's own admittances."""
+        s = laplace(frequency)
+        degeneration = self.degeneration(frequency)
+        forward = self.gm1 * degeneration + self.gm2 + self.gm3 / (1 + s * self.r_g * self.c_g3) - s * self.c_t
+        bridge, tia_shunt, iin_shunt = self.branch.admittances(frequency)
+        feedback = 1 / self.r_f + s * self.c_m + bridge
+        inputs = s * self.c_in + iin_shunt
+        output = self.gds1 * degeneration + self.g_out + s * self.c_out + tia_shunt
+        return forward, feedback, inputs, output
 
     def transimpedance(self, frequency):
-        numerator, denominator = self.polynomials()
-        return at(numerator, frequency) / at(denominator, frequency)
+        """tia over the current out of the photodiode."""
+        s = laplace(frequency)
+        forward, feedback, inputs, output = self.admittances(frequency)
+
+        # node equations at iin, behind the photodiode's own R and C, and at tia
+        photodiode = 1 + s * C_PD * R_PD
+        y_in = s * C_PD + photodiode * (inputs + feedback)
+        y_out = output + feedback
+        return (forward - feedback) / (y_in * y_out + photodiode * feedback * (forward - feedback))
+
+    def filter(self, waveform, step):
+        """The stage's response to a current waveform, normalised to its DC transimpedance.
+
+        The waveform is padded to ten times its length, so the response wraps into nothing.
+        """
+        length = 10 * len(waveform)
+        frequency = np.fft.rfftfreq(length, step)
+        response = self.transimpedance(frequency) / self.light_transimpedance_dc()
+        return np.fft.irfft(np.fft.rfft(waveform, length) * response, length)[:len(waveform)]
+
+    def bandwidth(self):
+        return bandwidth(self.transimpedance)
 
 
 @dataclass
@@ -106,13 +211,19 @@ class SinglePole:
         return self.gain_dc / (1 + 1j * np.asarray(frequency) / self.pole_hz)
 
     @classmethod
-    def from_points(cls, gain_low, frequency_high, gain_high):
-        """Gain from its complex value near DC, pole from its complex value at frequency_high."""
-        gain_dc = 1 / np.real(1 / gain_low)
-        lag = np.imag(1 / gain_high) * gain_dc
-        if gain_dc <= 0 or lag <= 0:
-            raise ValueError(f"no single pole fits gain {gain_low} and {gain_high}")
-        return cls(gain_dc, frequency_high / lag)
+    def from_points(cls, frequency_low, gain_low, frequency_high, gain_high):
+        """The single pole whose magnitude passes through both points.
+
+        The phase is left out because the stages lag more than one pole does at their magnitude,
+        and a pole taken from the phase at 300 MHz read the gain stage 0.4 dB low at 500 MHz.
+        """
+        low, high = abs(gain_low) ** 2, abs(gain_high) ** 2
+        spread = high * frequency_high ** 2 - low * frequency_low ** 2
+        if not 0 < high < low or spread <= 0:
+            raise ValueError(f"no single pole fits gain {gain_low} at {frequency_low:.3g} Hz "
+                             f"and {gain_high} at {frequency_high:.3g} Hz")
+        pole = np.sqrt(spread / (low - high))
+        return cls(np.sqrt(low * (1 + (frequency_low / pole) ** 2)), pole)
 
 
 @dataclass
@@ -127,9 +238,14 @@ class Channel:
         return (self.stage.transimpedance(frequency) * self.converter.gain(frequency)
                 * self.gain_stage.gain(frequency) * self.followers.gain(frequency))
 
-    def bandwidth(self, reference=20e6, top=1e10):
-        frequency = np.logspace(np.log10(reference), np.log10(top), 2001)
-        return upper_corner(frequency, np.abs(self.transimpedance(frequency)))
+    def bandwidth(self):
+        return bandwidth(self.transimpedance)
+
+
+def bandwidth(transfer, reference=20e6, top=1e10):
+    """Upper -3 dB frequency of a transfer function, against its level at reference."""
+    frequency = np.logspace(np.log10(reference), np.log10(top), 2001)
+    return upper_corner(frequency, np.abs(transfer(frequency)))
 
 
 def upper_corner(frequency, magnitude):
@@ -201,8 +317,7 @@ class LargeSignal:
             return signal.lsim(system, waveform, time / T_UNIT)[1]
 
         # input stage, normalised to its DC transimpedance, then its static curve
-        stage = self.channel.stage
-        spread = filtered(stage.polynomials(), current, 1 / stage.light_transimpedance_dc())
+        spread = self.channel.stage.filter(current, step)
         tia = self.core_curve(spread)
 
         # converter to the pair's differential input

@@ -4,10 +4,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .blocks import Channel, Converter, InputStage, LargeSignal, SinglePole, StaticCurve
+from .blocks import Channel, Converter, LargeSignal, SinglePole, StaticCurve, upper_corner
+from .netlist import read_netlist
+from .operating_point import MOS_KEYS, CorePoint, probe_deck, read_listing
 from .spice import SimulationError
 
 COPIES = 30
+
+# levels must move less than this in the last microsecond before the devices are listed
+SETTLED_MV = 1.0
 
 
 @dataclass
@@ -25,6 +30,8 @@ class Corner:
     follower_sigma: float
     output_levels: tuple
     core_tz: dict
+    core_bandwidth: float
+    points: dict
 
 
 def mismatch_header(header):
@@ -35,35 +42,27 @@ def mismatch_header(header):
     return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
 
 
-def input_stage(runner, levels, gain_level, run):
-    """Input-stage parameters from its admittances at 20 MHz, with iin, fb and tia held."""
-    ports = ("in_in", "tia_in", "tia_tia", "in_tia", "fb_fb", "in_fb")
-    names = [f"y_{port}_{part}" for port in ports for part in ("re", "im")]
-    figures = runner.run(run, "core_ports", names, {**levels, "gain_level": gain_level})
-    admittance = {port: figures[f"y_{port}_re"] + 1j * figures[f"y_{port}_im"] for port in ports}
-    omega = 2 * np.pi * 20e6
+def operating_points(runner, levels):
+    """The core's devices at rest in both gains, read by role from the netlist."""
+    drift = runner.run("core_op", "core_op", ["drift_hg_mv", "drift_lg_mv"], levels)
+    for name, value in drift.items():
+        if value > SETTLED_MV:
+            raise SimulationError(f"core_op: levels still moved by {value:.3g} mV in the last microsecond ({name})")
+    netlist = read_netlist(runner.deck_text("core_op"), runner.netlist.read_text())
+    devices = {gain: read_listing(runner.folder / f"devices_{gain}.txt", MOS_KEYS) for gain in ("hg", "lg")}
+    capacitors = read_listing(runner.folder / "capacitors.txt", ["capacitance"])
 
-    # fb is held apart from tia, so tia reaches iin through the devices' capacitance alone
-    c_m = -admittance["in_tia"].imag / omega
-    c_f = -admittance["in_fb"].imag / omega
-
-    # what is left of the forward admittance is gm, delayed by Rg and Mn3's gate
-    forward = 1 / (admittance["tia_in"] + 1j * omega * c_m)
-    gm = 1 / forward.real
-    return InputStage(gm=gm,
-                      gm_delay=forward.imag * gm / omega,
-                      r_out=1 / admittance["tia_tia"].real,
-                      r_f=-1 / admittance["in_fb"].real,
-                      c_f=c_f,
-                      c_m=c_m,
-                      c_in=admittance["in_in"].imag / omega - c_m - c_f,
-                      c_out=admittance["tia_tia"].imag / omega - c_m + admittance["fb_fb"].imag / omega - c_f)
+    # resistors, each copied and probed at the corner
+    deck, names = probe_deck(netlist)
+    probed = runner.run_text("core_resistors", deck, list(names))
+    resistances = {names[name]: value for name, value in probed.items()}
+    return {gain: CorePoint(netlist, devices[gain], resistances, capacitors) for gain in ("hg", "lg")}
 
 
 def single_pole(figures, frequency_high):
     low = figures["gain_low_re"] + 1j * figures["gain_low_im"]
     high = figures["gain_high_re"] + 1j * figures["gain_high_im"]
-    return SinglePole.from_points(low, frequency_high, high)
+    return SinglePole.from_points(20e6, low, frequency_high, high)
 
 
 def copies_deck(title, body, copies):
@@ -100,6 +99,7 @@ def measure(runner, vdd, log):
     levels["trip_level"] = core["trip_v"]
     noise_frequency, [core_noise] = runner.table("core_noise.txt", 1)
     core_currents, [core_tia] = runner.table("core_static.txt", 1)
+    core_frequency, [core_magnitude] = runner.table("core_tz.txt", 1)
     tau_low, feedthrough = Converter.fit_lowpass(
         [1e6, 20e6], [core["lowpass_re"] + 1j * core["lowpass_im"], core["feedthrough_re"] + 1j * core["feedthrough_im"]])
     highpass = core["highpass_re"] + 1j * core["highpass_im"]
@@ -108,10 +108,11 @@ def measure(runner, vdd, log):
         tau_high = -1 / (2 * np.pi * 1e5 * np.imag(coupling / highpass))
         return Converter(coupling=coupling, tau_high=tau_high, tau_low=tau_low, feedthrough=feedthrough)
 
-    # input stage parameters with its loop held open
-    log("input stage, loop held open")
-    stage_high = input_stage(runner, levels, vdd, "core_ports_hg")
-    stage_low = input_stage(runner, levels, 0.0, "core_ports_lg")
+    # input stage from its devices at rest
+    log("input stage, operating point")
+    points = operating_points(runner, levels)
+    stage_high = points["hg"].input_stage(core["coupling_hg"])
+    stage_low = points["lg"].input_stage(core["coupling_lg"])
 
     # gain stage in both gains
     log("gain stage")
@@ -175,4 +176,5 @@ def measure(runner, vdd, log):
                   follower_noise=follower_noise, gain_stage_sigma=np.std(gain_offsets, ddof=1),
                   follower_sigma=np.std(follower_offsets, ddof=1),
                   output_levels=(follower_high["outp_v"], follower_high["outn_v"]),
-                  core_tz={"high": core["core_tz_hg"], "low": core["core_tz_lg"]})
+                  core_tz={"high": core["core_tz_hg"], "low": core["core_tz_lg"]},
+                  core_bandwidth=upper_corner(core_frequency, core_magnitude), points=points)

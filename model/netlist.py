@@ -43,8 +43,9 @@ def statements(text):
 def read_netlist(*texts):
     """Return the subcircuits (ports, instances) and the top-level instances of the given files.
 
-    An instance is (name, nodes, cell). Resistors and capacitors written as plain elements, as
-    Magic writes the wiring, are kept as instances whose cell is "resistor" or "capacitor".
+    An instance is (name, nodes, cell, parameters). Resistors and capacitors written as plain
+    elements, as Magic writes the wiring, are kept as instances whose cell is "resistor" or
+    "capacitor", with their value as the parameters.
     """
     subcircuits, top, current = {}, [], None
     for text in texts:
@@ -62,11 +63,12 @@ def read_netlist(*texts):
                 positional = [token for token in tokens[1:] if "=" not in token]
                 if len(positional) < 2:
                     raise NetlistError(f"instance without nodes or cell: {line}")
-                instance = (tokens[0], positional[:-1], positional[-1])
+                parameters = [token for token in tokens[1:] if "=" in token]
+                instance = (tokens[0], positional[:-1], positional[-1], parameters)
                 (top if current is None else current).append(instance)
             elif tokens[0][0] in "rc" and len(tokens) >= 3:
                 cell = "resistor" if tokens[0][0] == "r" else "capacitor"
-                (top if current is None else current).append((tokens[0], tokens[1:3], cell))
+                (top if current is None else current).append((tokens[0], tokens[1:3], cell, tokens[3:]))
     return subcircuits, top
 
 
@@ -82,7 +84,7 @@ def walk(netlist, name, path):
         found = [instance for instance in instances if instance[0] == part]
         if not found:
             raise NetlistError(f"{name}: no instance {part} in {cells[-1] if cells else 'the deck'}")
-        _, nodes, cell = found[0]
+        _, nodes, cell, _ = found[0]
         flat = [nets.get(node, node if node == "0" else prefix + node) for node in nodes]
         if cell not in subcircuits:
             return cells, depth, cell, flat
@@ -113,3 +115,26 @@ def local(net):
 def named(net, name):
     """Whether a net carries the given schematic name, alone or behind Magic's instance prefix."""
     return re.fullmatch(rf"(\w+_)?{name}", local(net)) is not None
+
+
+def leaves(netlist, top):
+    """Every kit cell and plain element below the top-level instance top, as {path: (cell, nets, parameters)}."""
+    subcircuits, instances = netlist
+    found = {}
+
+    def descend(instances, nets, prefix):
+        for name, nodes, cell, parameters in instances:
+            flat = [nets.get(node, node if node == "0" else prefix + node) for node in nodes]
+            if cell not in subcircuits:
+                found[prefix + name] = (cell, flat, parameters)
+                continue
+            ports, inner = subcircuits[cell]
+            if len(ports) != len(flat):
+                raise NetlistError(f"{prefix + name} gives {len(flat)} nodes to {cell}, which has {len(ports)}")
+            descend(inner, dict(zip(ports, flat)), prefix + name + ".")
+
+    start = [instance for instance in instances if instance[0] == top]
+    if not start:
+        raise NetlistError(f"no instance {top} in the deck")
+    descend(start, {}, "")
+    return found

@@ -35,6 +35,10 @@ let coupling_hg = mag(v(inp) / v(tia))
 echo "core_tz_hg = $&core_tz_hg"
 echo "coupling_hg = $&coupling_hg"
 
+* transimpedance of the input stage alone, for its bandwidth
+ac dec 50 20e6 1e10
+wrdata core_tz.txt mag(v(tia))
+
 * converter low-pass, inn over inp at 1 MHz and 20 MHz
 ac lin 1 1e6 1e6
 let lowpass = v(inn) / v(inp)
