@@ -12,11 +12,12 @@ from .spice import SimulationError
 CORE = "xcore"
 MOS_KEYS = ("vds", "gm", "gds", "cgs", "cgd", "cgb", "cdg", "capbd", "capbs", "cgso", "cgdo", "cgbo")
 
-# nets of the input stage by their schematic names; every other net is taken as AC ground
+# nets of the input stage by their schematic names, any other net being an AC ground
 NETS = ("iin", "tia", "inp", "gate3", "lgmid", "lgsrc", "swgate", "swbody", "rail", "vdd")
 
-# the rail, the converter's input and vdd are AC grounds for the stage's capacitances
-GROUND = ("ground", "vdd", "rail", "inp")
+# AC grounds for the stage's own capacitances, and the converter's input besides
+SUPPLIES = ("ground", "vdd", "rail")
+GROUND = SUPPLIES + ("inp",)
 SWITCH = ("swgate", "swbody")
 AMPLIFIERS = tuple(device for device, _ in CORE_ROLES.values())
 
@@ -60,7 +61,7 @@ def read_listing(path, keys):
 
 
 def probe_deck(netlist):
-    """A deck that feeds 1 uA into a copy of each resistor of the core, and the resistor of each printed figure.
+    """Return a deck that feeds 1 uA into a copy of each resistor of the core, and the resistor that each figure names.
 
     The kit's resistors carry temperature coefficients that ngspice leaves out of the resistance
     that show lists, so each value is read as a voltage at the corner instead.
@@ -112,7 +113,7 @@ class CorePoint:
         self.capacitance = {}
         self.conductance = {}
         self.amplifiers = {device: {"gm": 0.0, "gds": 0.0, "c_t": 0.0, "fingers": 0} for device in AMPLIFIERS}
-        self.sources = set()
+        self.mp1_sources = set()
         self.switch_channels = set()
         expected = leaves(netlist, CORE)
         listed = set()
@@ -211,7 +212,7 @@ class CorePoint:
         sums["c_t"] += values["cgd"] - values["cdg"]
         sums["fingers"] += 1
         if device == "Mp1":
-            self.sources.add(net_role(inner_source))
+            self.mp1_sources.add(net_role(inner_source))
 
     def resistance(self, first, second, what):
         conductance = self.conductance.get(tuple(sorted((first, second))), 0.0)
@@ -228,10 +229,10 @@ class CorePoint:
 
     def rail(self):
         """Mp1's source: its rail's resistance to vdd and capacitance, or none on vdd."""
-        if self.sources == {"vdd"}:
+        if self.mp1_sources == {"vdd"}:
             return Rail(r=0.0, c=0.0)
-        if self.sources != {"rail"}:
-            raise NetlistError(f"Mp1 has its source on {', '.join(sorted(self.sources))}, not on rail or vdd")
+        if self.mp1_sources != {"rail"}:
+            raise NetlistError(f"Mp1 has its source on {', '.join(sorted(self.mp1_sources))}, not on rail or vdd")
         capacitance = between(self.capacitance, ("rail",), [role for role in NETS + ("ground",) if role != "rail"])
         if capacitance <= 0:
             raise NetlistError("no capacitance on the rail")
@@ -240,9 +241,10 @@ class CorePoint:
     def tee(self, node, other):
         """The switch's gate or body, held by its driver, with half its capacitance to the other one."""
         elsewhere = [role for role in NETS + ("ground",) if role not in ("lgmid", "lgsrc", node, other)]
+        shared = between(self.capacitance, (node,), (other,))
         return Tee(c_mid=between(self.capacitance, (node,), ("lgmid",)),
                    c_src=between(self.capacitance, (node,), ("lgsrc",)),
-                   c_ground=between(self.capacitance, (node,), elsewhere) + between(self.capacitance, (node,), (other,)) / 2,
+                   c_ground=between(self.capacitance, (node,), elsewhere) + shared / 2,
                    g_ground=between(self.conductance, (node,), GROUND),
                    g_src=between(self.conductance, (node,), ("lgsrc",)),
                    g_mid=between(self.conductance, (node,), ("lgmid",)))
@@ -263,7 +265,10 @@ class CorePoint:
                              tees=(self.tee("swgate", "swbody"), self.tee("swbody", "swgate")))
 
     def input_stage(self, coupling):
-        """The input stage at this point; coupling is the converter's inp over tia, which sets its load on tia."""
+        """The input stage at this point, loaded on tia by Cc in series with the converter's input.
+
+        coupling is inp over tia, so Cc (1 - coupling) is the load.
+        """
         inputs = ("iin", "gate3")
         mp1, mn2, mn3, mp4 = (self.amplifiers[device] for device in AMPLIFIERS)
         return InputStage(
@@ -275,7 +280,7 @@ class CorePoint:
             c_t=mp1["c_t"] + mn2["c_t"] + mn3["c_t"],
             c_m=between(self.capacitance, inputs, ("tia",)),
             c_in=between(self.capacitance, inputs, GROUND),
-            c_out=(between(self.capacitance, ("tia",), GROUND[:-1])
+            c_out=(between(self.capacitance, ("tia",), SUPPLIES)
                    + between(self.capacitance, ("tia",), ("inp",)) * (1 - coupling)),
             rail=self.rail(),
             branch=self.branch())

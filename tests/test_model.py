@@ -327,10 +327,11 @@ RESISTANCES = {"xcore.x13": 2500.0, "xcore.x14": 150.0, "xcore.x15": 100.0, "xco
                "xcore.x17": 200.0, "xcore.x18": 200.0}
 
 
-def core_netlist(change=None):
+def core_netlist(*changes):
     text = (CASES / "core.spice").read_text()
-    if change:
-        text = text.replace(*change)
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
     return read_netlist((CASES / "deck.sp").read_text(), text)
 
 
@@ -380,9 +381,8 @@ def test_low_gain_from_the_operating_point():
 
 def test_mp1_on_vdd_has_no_rail():
     # the former drawing, with Mp1's source and well on vdd
-    netlist = read_netlist((CASES / "deck.sp").read_text(),
-                           (CASES / "core.spice").read_text().replace("X0 tia iin xtia_rail xtia_rail", "X0 tia iin vdd vdd")
-                           .replace("X1 xtia_rail iin tia xtia_rail", "X1 vdd iin tia vdd"))
+    netlist = core_netlist(("X0 tia iin xtia_rail xtia_rail", "X0 tia iin vdd vdd"),
+                           ("X1 xtia_rail iin tia xtia_rail", "X1 vdd iin tia vdd"))
     stage = core_point(netlist=netlist).input_stage(coupling=0.9)
     assert stage.rail == Rail(0.0, 0.0)
     assert stage.gm1_dc() == pytest.approx(4e-3, rel=1e-9)
@@ -390,13 +390,15 @@ def test_mp1_on_vdd_has_no_rail():
 
 @pytest.mark.parametrize("change, message", [
     (("X1 xtia_rail iin tia xtia_rail", "X1 vdd iin tia vdd"), "Mp1 has its source on rail, vdd"),
-    (("X3 tia xtia_gate3 vss vss", "X3 tia xtia_spare vss vss"), "no role for a core nfet with its gate on xcore.xtia_spare"),
+    (("X3 tia xtia_gate3 vss vss", "X3 tia xtia_spare vss vss"),
+     "no role for a core nfet with its gate on xcore.xtia_spare"),
     (("X16 iin xtia_gate3 vss", "X16 iin xtia_gate4 vss"), "no Rg between iin and gate3"),
-    (("X5 xtia_lgmid xtia_swgate xtia_lgsrc", "X5 xtia_lgmid xtia_swgate xtia_lgmid"), "no switch between lgmid and lgsrc"),
+    (("X5 xtia_lgmid xtia_swgate xtia_lgsrc", "X5 xtia_lgmid xtia_swgate xtia_lgmid"),
+     "no switch between lgmid and lgsrc"),
     (("X2 tia iin vss vss", "X2 tia iin vss vdd"), "has its body on vdd"),
 ])
 def test_wrong_core_fails(change, message):
-    with pytest.raises((NetlistError, SimulationError), match=message):
+    with pytest.raises(NetlistError, match=message):
         core_point(netlist=core_netlist(change)).input_stage(coupling=0.9)
 
 
