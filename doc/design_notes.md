@@ -399,3 +399,112 @@ In the kit's fs corner the NMOS devices are slow and the PMOS devices fast (Mn2'
 ### Bandwidth at ff_hot_rc_high
 
 High resistors at ff and 85 C with a 1.62 V supply give the lowest high-gain bandwidth of all the corners run, 298.7 MHz. The copy of the project before the driver change read 307.6 MHz there, so the wider followers cost the stretch row its 300 MHz at this corner. The binding 200 MHz row holds with a third to spare, and stretch rows gate nothing. The device-margin goal at the crossed corners needs the wider followers, so they stay.
+
+## Input stage from its operating point
+
+The model takes the input stage from its devices at rest. The section "Model" above describes the former input stage, which was fitted to the core's admittances at 20 MHz, the frequency at which the model is compared, so the core alone agreed to 0.0005 dB by construction. Only the input stage changed. The converter, the gain stage and the followers still come from their own block runs, as that section describes.
+
+### Operating-point run
+
+The deck model/decks/core_op.sp holds the core with the photodiode, loaded by the gain stage and the followers and fed the levels of the bias run. It settles for 3 us with no light, and the bench fails if any port of the core or of the later stages moved by more than 1 mV in the last microsecond. The deck then lists every MOS device under its full name (`set altshow`, then `show m : vds gm gds cgs cgd cgb cdg capbd capbs cgso cgdo cgbo`) and every capacitor (`show c : capacitance`), and repeats the transient and the MOS listing in low gain. ngspice's `show r` gives a resistor's nominal value without the kit's temperature coefficients (Rf reads 2501 Ohm at -40 C, where it carries 2431 Ohm), so the bench copies every resistor of the core from the run's netlist into a second deck, feeds each copy 1 uA at the corner and reads its voltage.
+
+model/operating_point.py places each listed device by the nets it joins, with the netlist reader and the role table that scripts/device_margins.py also uses (model/netlist.py). A net is known by its schematic name, alone or behind Magic's instance prefix (gate3 or xtia_gate3), so each finger of an extraction adds to its role as a whole schematic device does.
+
+| role | found by | read |
+|---|---|---|
+| Mp1, Mn2 | gate on iin, PMOS or NMOS | gm, gds, capacitances, and Mp1's source (rail or vdd) |
+| Mn3 | gate on gate3 | gm, gds, capacitances |
+| Mp4 | gate on vbp | gds, capacitances |
+| switch, its body switches, its gate driver, the rail bypass | gate on swgate or gain_hi | gds between its drain and source nets, capacitances |
+| MOS capacitor, dummies | drain and source on one net | capacitances |
+| Rf, the two parts of Rf_lg, Rg, rail resistors | resistor from iin to fb, fb to lgmid, lgsrc to iin, iin to gate3, vdd to rail | probed value |
+| Cc, Cs, wiring | every capacitor | its value between its nets |
+
+Mp1, Mn2, Mn3 and Mp4 must drive tia and have their body on their source. A finger drawn with drain and source swapped reads a negative vds, and its intrinsic capacitances then belong to its terminals as they act. A core device that fits no role, a device of the netlist that a listing leaves out, a missing key and a value that is not a number each fail the run, as does a missing Rf, Rf_lg, Rg, switch or rail resistor.
+
+### Equations
+
+At DC the stage is the VCF expression
+
+    Tz = (1 - gm Rf_eff) / (gm + 1/Rout),   gm = gm1 / (1 + (gm1 + gds1) Z_rail) + gm2 + gm3
+
+where Z_rail is the rail's resistance to vdd (the two res_high_po_5p73, with the bypass's Ron in parallel in low gain) in parallel with all the capacitance on the rail (23.3 pF at tt, 22.4 pF of it the MOS capacitor's gate). Mp1's gds enters Rout through the same factor. In frequency, gm3 lags by Rg times Mn3's gate capacitance, the drive current lags by the gates' transcapacitance (cgd - cdg, 41 fF at tt), and iin, tia and the capacitance between them take what the listing puts on them. The converter loads tia with Cc (1 - coupling), where coupling is inp over tia of the core run.
+
+The low-gain branch is its two parts of Rf_lg (166 and 100 Ohm at tt) either side of a pi from lgmid to lgsrc. The pi holds the switch's channel and the switch's gate and body, each a node that its driver holds (Mng and Mpg, Mbg and Mbs) and that a Y-delta transform removes. Half of the capacitance between gate and body is put on each node. In low gain the closed switch gives Rf_eff = Rf || (Rf_lg + Ron).
+
+No AC run of the core sets any parameter. The pulse model now filters the photocurrent through the stage by FFT, because the stage is no longer a short polynomial.
+
+### Results
+
+The table comes from `signoff sim signoff/rx_channel.toml model --corner CORNER --schematic` at commit 2cbe93e, one corner at a time. All figures are the model's bench on the schematic. The transistors' figures are the whole channel (bandwidth) and the core alone (stage) of the same bench.
+
+| corner | tz_error_db (dB) | bw_error_pct (%) | bandwidth, model (MHz) | bandwidth, transistors (MHz) | stage, model (MHz) | stage, transistors (MHz) | gm12_rf_eff_lg |
+|---|---|---|---|---|---|---|---|
+| tt | +0.015 | +1.7 | 585.8 | 575.9 | 917.9 | 891.4 | 2.91 |
+| ss_cold | +0.017 | +3.4 | 573.7 | 554.9 | 821.6 | 812.9 | 2.25 |
+| ss_hot | +0.016 | +2.5 | 513.9 | 501.2 | 768.0 | 753.0 | 2.58 |
+| ff_cold | +0.012 | -0.3 | 577.4 | 579.4 | 913.9 | 884.5 | 3.62 |
+| ff_hot | +0.013 | -0.0 | 509.7 | 509.8 | 752.6 | 732.3 | 2.90 |
+
+model_agreement holds tz_error_db within 1 dB and the row model_bandwidth, a goal of the project's own, holds bw_error_pct within 10 %. The low-gain transimpedance agrees within 0.022 dB. The transistors' channel bandwidth is read from a sweep of 50 points a decade from 20 MHz, as the ac bench reads it (575.9 MHz here against 575.5 MHz from `signoff sim signoff/rx_channel.toml ac --corner tt --schematic`). gm12_rf_eff_lg is (gm1 + gm2) Rf_eff in low gain, with gm1 through the bypassed rail. The design review asks for 2.5 or more at ss_hot, where it reads 2.58.
+
+### What the rail does
+
+The rail takes 18 to 36 % of gm1 at DC (tt: 2.58 mS of 3.63 mS). Above its pole near 66 MHz the MOS capacitor holds Mp1's source, so the loop near its crossover sees the whole gm1, and with gm Rf between 30 and 50 in high gain the loss barely reaches the closed loop. The bench prints the model less the same model with Mp1's source on vdd.
+
+| corner | 20 MHz transimpedance, high gain (dB) | low gain (dB) | channel bandwidth (%) | stage bandwidth (%) |
+|---|---|---|---|---|
+| tt | -0.002 | -0.040 | -0.53 | -0.39 |
+| ss_cold | -0.005 | -0.026 | -0.24 | -0.12 |
+| ss_hot | +0.002 | -0.028 | -0.37 | -0.25 |
+| ff_cold | -0.035 | -0.054 | -0.28 | -0.27 |
+| ff_hot | -0.029 | -0.060 | -0.28 | -0.29 |
+
+The rail matters more to a model that is fitted than to one that is built up. The former admittance fit read the rail's lead at 20 MHz as a negative lag of gm (-116 ps at tt on the schematic), which put a pole in the right half-plane, and its pulse model failed at tt with "the signal leaves the swept range of a static curve".
+
+### Steps on the way
+
+Each step ran the five corners as above, on the schematic.
+
+| step | tz_error_db (dB) | bw_error_pct (%) | stage against core (%) |
+|---|---|---|---|
+| resistors from `show r`, switch capacitance on iin and tia, single poles from the phase at 300 MHz and 2 GHz | -0.25 to +0.27 | -8.3 to +0.8 | +1.3 to +7.6 |
+| resistors probed at the corner | +0.012 to +0.017 | -7.3 to +1.5 | +2.8 to +6.0 |
+| gain stage and followers from their magnitude | +0.012 to +0.017 | +0.7 to +6.2 | +2.8 to +6.0 |
+| the two parts of Rf_lg in the branch | +0.012 to +0.017 | -0.3 to +3.4 | +1.1 to +3.3 |
+
+The gain stage lags more than one pole does at its magnitude. Its pole, fitted to the phase at 300 MHz, read the gain stage 0.39 dB low at 491 MHz and 0.62 dB low at 711 MHz at ff_cold, against the gain stage's own run swept to 10 GHz (a diagnostic, not kept). SinglePole.from_points now takes the pole whose magnitude passes through both points, and reads the gain stage within 0.12 dB up to 1 GHz at ss_cold. The dynamic range moves by less than 2 %.
+
+A comparison of the stage's two-port, with iin and tia held at the trip point at ss_cold (a diagnostic deck, not kept), showed the model short of 60 uS at iin and 100 uS at tia of loss at 1 GHz. The switch's gate and body capacitance sits behind the parts of Rf_lg, which the former lumping put straight on iin and tia.
+
+### Left out
+
+- The kit's source and drain resistances. The listing gives the intrinsic gm. One Mn2-sized device alone at tt (plain ngspice, W 20 um, gate and drain at 0.9 V, not kept) read 6.95 mS for a DC step against 7.15 mS listed, and the stage's forward gm reads about 2 % high at ss_cold in the two-port comparison above.
+- The converter's load at high frequency. At tt, Cc in series with inp loads tia with 118 fF at 20 MHz, but with 89 fF and 37 uS at 1 GHz (diagnostic AC runs on the schematic, not kept), because the Rb and Rs chains stop loading inp. The model takes 122 fF from the coupling at 20 MHz.
+
+Both lift the model's bandwidth. Put in by hand at tt, they moved the model's stage from 917 to 924 MHz (diagnostic, not kept).
+
+### Former drawing
+
+The GDS of this work is the former drawing, with Mp1 on vdd and only the ports labelled, so Magic names the core's inner nets net_34_08_1_3 and the like. The model then fails at tt with "no role for a core nfet with its gate on xcore.net_3_22_13_56", as scripts/device_margins.py does on the op bench (`signoff sim signoff/rx_channel.toml op --corner tt`). The model reads an extraction only if its inner nets carry their schematic names. In a copy of that extraction, with net_34_08_1_3, net_3_22_13_56, net_3_46_3_4, net_3_3_4 and well_2_2_2_4 renamed to xtia_gate3, xtia_swgate, xtia_lgmid, xtia_lgsrc and xtia_swbody, the bench run by hand at tt read a tz_error_db of +0.016 dB and a bw_error_pct of +1.1 % (455.1 MHz against 450.2 MHz), with the stage at 664.8 MHz against the core's 642.3 MHz. That run read the core from 84 fingers and the wiring capacitances of the extraction. The extraction of the new drawing has not been run.
+
+### Planted fault
+
+With tests/faults/gain_pin_low.patch applied to a copy of the project, `signoff sim signoff/rx_channel.toml model --corner tt --schematic` read a tz_error_db of 22.40 dB, so model_agreement still catches it. The fault was not run on the former drawing's extraction, where the bench cannot read the core and the row would fail for that reason alone.
+
+### Bench figures
+
+The model bench prints these figures besides its former ones.
+
+| figure | meaning |
+|---|---|
+| bw_error_pct | model's high-gain bandwidth less the transistor channel's, in % of the transistors' |
+| channel_bw_hg_mhz | transistor channel's high-gain bandwidth |
+| stage_bw_mhz, core_bw_mhz, stage_bw_error_pct | input stage alone, model against the core run's tia, both with the photodiode and the converter's load |
+| gm1_ms, gm1_rail_ms, gm2_ms, gm3_ms, r_out_ohm | high gain at DC, gm1 as listed and through the rail |
+| rail_hg_ohm, rail_lg_ohm, rail_pf | rail's resistance to vdd in each gain, and its capacitance |
+| rf_ohm, rf_lg_ohm, ron_lg_ohm, rf_eff_lg_ohm | Rf, the two parts of Rf_lg added, the switch's Ron and Rf_eff in low gain |
+| gm12_rf_eff_lg | (gm1 + gm2) Rf_eff in low gain |
+| rail_tz_db, rail_tz_lg_db, rail_bw_pct, rail_stage_bw_pct | the model less the same model with Mp1's source on vdd |
+
+The crossed corners and `signoff run` were not run for this work. tests/cases/model/listings.py writes the device and capacitor listings that tests/test_model.py reads.
