@@ -406,7 +406,7 @@ The model takes the input stage from its devices at rest. The section "Model" ab
 
 ### Operating-point run
 
-The deck model/decks/core_op.sp holds the core with the photodiode, loaded by the gain stage and the followers and fed the levels of the bias run. It settles for 3 us with no light, and the bench fails if any port of the core or of the later stages moved by more than 1 mV in the last microsecond. The deck then lists every MOS device under its full name (`set altshow`, then `show m : vds gm gds cgs cgd cgb cdg capbd capbs cgso cgdo cgbo`) and every capacitor (`show c : capacitance`), and repeats the transient and the MOS listing in low gain. ngspice's `show r` gives a resistor's nominal value without the kit's temperature coefficients (Rf reads 2501 Ohm at -40 C, where it carries 2431 Ohm), so the bench copies every resistor of the core from the run's netlist into a second deck, feeds each copy 1 uA at the corner and reads its voltage.
+The deck model/decks/core_op.sp holds the core with the photodiode, loaded by the gain stage and the followers and fed the levels of the bias run. It settles for 3 us with no light, and the bench fails if any port of the core or of the later stages moved by more than 1 mV in the last microsecond. The deck then lists every MOS device under its full name (`set altshow`, then `show m : vds gm gds cgs cgd cgb cdg capbd capbs cgso cgdo cgbo`) and every capacitor (`show c : capacitance`), and repeats the transient and the MOS listing in low gain. ngspice's `show r` gives a resistor's nominal value without the kit's temperature coefficients (in a plain ngspice run with typical resistors at -40 C, Rf reads 2501 Ohm from `show r` and 2431 Ohm from the current it carries), so the bench copies every resistor of the core from the run's netlist into a second deck, feeds each copy 1 uA at the corner and reads its voltage.
 
 model/operating_point.py places each listed device by the nets it joins, with the netlist reader and the role table that scripts/device_margins.py also uses (model/netlist.py). A net is known by its schematic name, alone or behind Magic's instance prefix (gate3 or xtia_gate3), so each finger of an extraction adds to its role as a whole schematic device does.
 
@@ -450,7 +450,7 @@ model_agreement holds tz_error_db within 1 dB and the row model_bandwidth, a goa
 
 ### What the rail does
 
-The rail takes 18 to 36 % of gm1 at DC (tt: 2.58 mS of 3.63 mS). Above its pole near 66 MHz the MOS capacitor holds Mp1's source, so the loop near its crossover sees the whole gm1, and with gm Rf between 30 and 50 in high gain the loss barely reaches the closed loop. The bench prints the model less the same model with Mp1's source on vdd.
+The rail takes 18 to 36 % of gm1 at DC (tt: 2.58 mS of 3.63 mS). Above its pole near 66 MHz the MOS capacitor holds Mp1's source, so the loop near its crossover sees the whole gm1, and with gm Rf between 26 and 41 in high gain the loss barely reaches the closed loop. The bench prints the model less the same model with Mp1's source on vdd.
 
 | corner | 20 MHz transimpedance, high gain (dB) | low gain (dB) | channel bandwidth (%) | stage bandwidth (%) |
 |---|---|---|---|---|
@@ -486,7 +486,7 @@ Both lift the model's bandwidth. Put in by hand at tt, they moved the model's st
 
 ### Former drawing
 
-The GDS of this work is the former drawing, with Mp1 on vdd and only the ports labelled, so Magic names the core's inner nets net_34_08_1_3 and the like. The model then fails at tt with "no role for a core nfet with its gate on xcore.net_3_22_13_56", as scripts/device_margins.py does on the op bench (`signoff sim signoff/rx_channel.toml op --corner tt`). The model reads an extraction only if its inner nets carry their schematic names. In a copy of that extraction, with net_34_08_1_3, net_3_22_13_56, net_3_46_3_4, net_3_3_4 and well_2_2_2_4 renamed to xtia_gate3, xtia_swgate, xtia_lgmid, xtia_lgsrc and xtia_swbody, the bench run by hand at tt read a tz_error_db of +0.016 dB and a bw_error_pct of +1.1 % (455.1 MHz against 450.2 MHz), with the stage at 664.8 MHz against the core's 642.3 MHz. That run read the core from 84 fingers and the wiring capacitances of the extraction. The extraction of the new drawing has not been run.
+The GDS of this work is the former drawing, with Mp1 on vdd and only the ports labelled, so Magic names the core's inner nets net_34_08_1_3 and the like. The model then fails at tt with "no role for a core nfet with its gate on xcore.net_3_22_13_56", as scripts/device_margins.py does on the op bench (`signoff sim signoff/rx_channel.toml op --corner tt`). The model reads an extraction only if its inner nets carry their schematic names. In a copy of that extraction, with net_34_08_1_3, net_3_22_13_56, net_3_46_3_4, net_3_3_4 and well_2_2_2_4 renamed to xtia_gate3, xtia_swgate, xtia_lgmid, xtia_lgsrc and xtia_swbody, the bench run by hand at tt read a tz_error_db of +0.016 dB and a bw_error_pct of +1.1 % (455.1 MHz against 450.2 MHz), with the stage at 664.8 MHz against the core's 642.3 MHz. That run read the core from its 50 MOS fingers and 123 wiring capacitors. The extraction of the new drawing has not been run.
 
 ### Planted fault
 
