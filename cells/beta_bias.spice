@@ -65,7 +65,7 @@ xm14 vcm vcm replica vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1
 xr2 replica vss vss sky130_fd_pr__res_high_po w=1 l=31 $ 10 kOhm, 0.31 V at ss_cold and rising with temperature
 xc3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
-* estimated wire loads, until drawn
+* Estimate the wire loads until drawn
 cwgaten gate_n vss 10f
 cwgatep gate_p vdd 10f
 cwdrain1 drain1 vss 5f

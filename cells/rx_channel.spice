@@ -1,17 +1,17 @@
 * Receiver channel
 .subckt rx_channel iin outp outn gain_hi vdd vss
 
-* core, with fb closed on tia
+* Close fb on tia in the core
 xcore iin tia tia inp inn gain_hi vbp vcm vdd vss rx_core
 
-* gain and drive
+* Amplify and drive
 xgain inp inn midp midn gain_hi vbn vdd vss gain_stage
 xdrv midp midn outp outn vbn vdd vss sf_driver
 
-* bias
+* Bias every block
 xbias vbn vbp vcm vdd vss beta_bias
 
-* estimated wire loads between blocks
+* Estimate the wire loads between blocks
 cwinp inp vss 15f
 cwinn inn vss 15f
 cwmidp midp vss 10f

@@ -1,14 +1,14 @@
 * Single-to-differential converter
 .subckt s2d_lpf tia inp inn rail vcm vss
 
-* coupling capacitor, 2 pF as two 22 um plates (1.96 pF at tt)
-* frees the pair's input level from the inverter's trip point
+* Couple tia to inp through 2 pF, two 22 um plates (1.96 pF at tt)
+* Cc frees the pair's input level from the inverter's trip point.
 * Two plates, so that they sit in one row with Cs under the resistor bank.
 xcc1 tia inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 tia inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* bias resistor, 500 kOhm from vcm (500.3 kOhm at tt)
-* high-pass corner with Cc near 160 kHz
+* Bias inp from vcm through 500 kOhm (500.3 kOhm at tt)
+* The high-pass corner with Cc sits near 160 kHz.
 * 20 straight 52 um segments joined in metal, listed from inp as drawn. The 0.69 um device is
 * the one Magic extracts, so schematic and extraction simulate the same model.
 xrb1 inp rb1 vss sky130_fd_pr__res_high_po_0p69 l=52
@@ -32,7 +32,7 @@ xrb18 rb17 rb18 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrb19 rb18 rb19 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrb20 rb19 vcm vss sky130_fd_pr__res_high_po_0p69 l=52
 
-* low-pass to inn, 250 kOhm and 1 pF (250.2 kOhm and 0.98 pF at tt, from both Cs plates)
+* Low-pass inp to inn through 250 kOhm and 1 pF (250.2 kOhm and 0.98 pF at tt, from both Cs plates)
 * Both pair inputs take their DC level through the same path from vcm, so the converter adds no offset.
 * 10 straight 52 um segments, listed from inp as drawn
 xrs1 inp rs1 vss sky130_fd_pr__res_high_po_0p69 l=52
@@ -46,7 +46,7 @@ xrs8 rs7 rs8 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrs9 rs8 rs9 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrs10 rs9 inn vss sky130_fd_pr__res_high_po_0p69 l=52
 xcs inn vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ 0.69 pF
-* return 0.3 of Cs to Mp1's rail
+* Return 0.3 of Cs to Mp1's rail
 * inn then carries the rail's ripple as tia does, and it cancels in inp - inn. tia follows 0.18 to
 * 0.22 of the rail at 1 MHz and a rising share toward the filter pole, so 0.3 leaves the least residue.
 xcsr inn rail sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF
