@@ -73,9 +73,9 @@ rc: setup layout
 	$(call characterise,ac,$(CORNERS),--out build/rc/ac/$$corner,tz_hg_dbohm bw_hg_mhz tz_lg_dbohm gain_step_db,benches/rc.toml)
 	$(call characterise,pulse_lg,$(CORNERS),--out build/rc/pulse_lg/$$corner,peak_error_pct,benches/rc.toml)
 
-# Write the core's pin table for the datasheet
+# Print the core's pin table
 pins: layout
-	$(PYTHON) scripts/pin_table.py build/gds/rx_core.gds doc/rx_core_pins.md
+	$(PYTHON) scripts/pin_table.py build/gds/rx_core.gds
 
 # Simulate one characterisation bench and tabulate its figures
 # $(1) bench, $(2) corners, $(3) signoff sim options, $(4) figures, $(5) configuration if not

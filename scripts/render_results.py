@@ -7,12 +7,14 @@ import json
 import math
 import re
 import statistics
+import struct
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import bench_table
+import pin_table
 import rundata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +25,7 @@ CORE = "signoff/rx_core.toml"
 CHARACTERISATION = "benches/characterisation.toml"
 RESULTS = "build/characterisation"
 LINEARITY = "build/signoff/rx_channel_char.sim.linearity/spec/linearity"
+LAYOUT = "build/gds/rx_core.gds"
 
 BEGIN = re.compile(r"^<!-- begin (?P<name>[\w-]+) -->$")
 END = re.compile(r"^<!-- end (?P<name>[\w-]+) -->$")
@@ -59,6 +62,9 @@ ROWS = {
     "model_agreement": ("model's transimpedance less the transistors'", "high gain, 20 MHz"),
     "dynamic_range_stretch": ("dynamic range", "10 % error current over rms input noise, times the gain ratio"),
     "core_converter_pole": ("converter pole, core alone", "rx_core loaded by gain_stage"),
+    "supply_rejection": ("supply rejection, input-referred", "1 MHz to 1 GHz on vdd, worst, over the 20 MHz transimpedance"),
+    "device_margin": ("device margin", "least Vds - Vdsat of the saturated devices, no input"),
+    "model_bandwidth": ("model's bandwidth less the transistors'", "high gain, in % of the transistors'"),
 }
 
 # Other figures of the sign-off benches, each placed after a row
@@ -72,6 +78,9 @@ FIGURES = [
     ("ac", "gain_stage_lg", "gain stage, low gain", "20 MHz", "", "converter_pole"),
     ("ac", "follower_gain", "followers", "20 MHz", "", "converter_pole"),
     ("model", "follower_pole_mhz", "follower pole", "into 100 fF", "MHz", "converter_pole"),
+    ("op", "out_cm_v", "output common-mode level", "no input, outp and outn", "V", "device_margin"),
+    ("psrr", "ripple_equal_noise_mv", "ripple equal to the input noise", "amplitude on vdd at the worst frequency", "mV",
+     "supply_rejection"),
 ]
 
 # Characterisation benches run by the make targets
@@ -108,14 +117,6 @@ CHARACTERISED = {
     ]),
     "schematic_noise": ("make schematic-noise", [
         ("input-referred noise, schematic", "in_rms_na", "nA rms", 1),
-    ]),
-    "psrr": ("make psrr", [
-        ("1 MHz", "psrr_in_1mhz_ua_per_v", "uA/V", 1),
-        ("10 MHz", "psrr_in_10mhz_ua_per_v", "uA/V", 1),
-        ("100 MHz", "psrr_in_100mhz_ua_per_v", "uA/V", 1),
-        ("1 GHz", "psrr_in_1ghz_ua_per_v", "uA/V", 1),
-        ("worst", "psrr_in_worst_ua_per_v", "uA/V", 1),
-        ("at", "psrr_worst_mhz", "MHz", 0),
     ]),
 }
 
@@ -476,26 +477,58 @@ def largest(differences):
 
 def model(run, commit):
     lines = []
-    tz_error, bw_error, noise_error = {}, {}, {}
+    tz_error, bw_error, stage_error = {}, {}, {}
     for corner in run.corners:
         figure = lambda name: run.bench_figure("model", corner, name)
-        bandwidth = run.bench_figure("ac", corner, "bw_hg_mhz")
-        noise = run.bench_figure("noise", corner, "in_rms_na")
         tz_error[corner] = figure("tz_error_db")
-        bw_error[corner] = 100 * (figure("bw_hg_mhz") / bandwidth - 1)
-        noise_error[corner] = figure("in_rms_na") - noise
+        bw_error[corner] = figure("bw_error_pct")
+        stage_error[corner] = figure("stage_bw_error_pct")
         lines.append([corner, f"{figure('tz_hg_dbohm'):.3f}", f"{figure('channel_tz_hg_dbohm'):.3f}",
                       fixed(tz_error[corner], 3, True), fixed(figure("tz_lg_error_db"), 3, True),
-                      f"{figure('bw_hg_mhz'):.1f}", f"{bandwidth:.1f}", fixed(bw_error[corner], 2, True),
-                      f"{figure('in_rms_na'):.1f}", f"{noise:.1f}"])
+                      f"{figure('bw_hg_mhz'):.1f}", f"{figure('channel_bw_hg_mhz'):.1f}", fixed(bw_error[corner], 2, True),
+                      f"{figure('stage_bw_mhz'):.1f}", f"{figure('core_bw_mhz'):.1f}",
+                      f"{figure('gm12_rf_eff_lg'):.2f}"])
     headings = ["corner", "model Tz (dBOhm)", "transistors (dBOhm)", "error (dB)", "low-gain error (dB)",
-                "model bandwidth (MHz)", "transistors (MHz)", "bandwidth error (%)", "model noise (nA)",
-                "transistors (nA)"]
+                "model bandwidth (MHz)", "transistors (MHz)", "bandwidth error (%)", "input stage, model (MHz)",
+                "core, transistors (MHz)", "(gm1 + gm2) Rf_eff, low gain"]
     summary = ("Over the corners the model's largest difference from the transistors is "
                "{1:+.3f} dB of transimpedance at {0}, ".format(*largest(tz_error)) +
-               "{1:+.2f} % of bandwidth at {0} ".format(*largest(bw_error)) +
-               "and {1:+.1f} nA of noise at {0}.".format(*largest(noise_error)))
+               "{1:+.2f} % of channel bandwidth at {0} ".format(*largest(bw_error)) +
+               "and {1:+.2f} % of the input stage's own bandwidth at {0}.".format(*largest(stage_error)))
     return table(headings, lines) + ["", summary, "", generated(run.line("bench logs"), commit)]
+
+
+def margins(run, commit):
+    lines = []
+    for corner in run.corners:
+        folder = run.folder / "spec" / "op" / corner
+        try:
+            post = rundata.read_figures(folder / "post.log", ["margin_mv", "swing_mv"])
+            text = (folder / "post.log").read_text()
+        except (rundata.RunDataError, OSError) as error:
+            raise RenderError(f"op at {corner}: {error}") from None
+        least = re.search(r"^least margin: \S+ \((?P<block>\S+) (?P<device>\S+), (?P<role>[^)]+)\)$", text, re.MULTILINE)
+        if not least:
+            raise RenderError(f"{folder}/post.log names no least device")
+        lines.append([corner, f"{post['margin_mv']:.1f}", f"{least['device']} ({least['block']}, {least['role']})",
+                      f"{run.bench_figure('op', corner, 'out_cm_v'):.3f}", f"{post['swing_mv']:.0f}"])
+    headings = ["corner", "least margin (mV)", "device", "output common mode (V)", "differential swing (mV)"]
+    return table(headings, lines) + ["", generated(run.line("bench logs"), commit)]
+
+
+def supply(run, commit):
+    columns = [("1 MHz", "psrr_in_1mhz_ua_per_v", 1), ("10 MHz", "psrr_in_10mhz_ua_per_v", 1),
+               ("100 MHz", "psrr_in_100mhz_ua_per_v", 1), ("1 GHz", "psrr_in_1ghz_ua_per_v", 1),
+               ("worst", "psrr_in_worst_ua_per_v", 1), ("at (MHz)", "psrr_worst_mhz", 0),
+               ("tia/vdd, 1 MHz", "tia_supply_1mhz", 3), ("tia/vdd, 500 MHz", "tia_supply_500mhz", 3),
+               ("ripple equal to the noise (mV)", "ripple_equal_noise_mv", 2)]
+    lines = []
+    for corner in run.corners:
+        lines.append([corner] + [f"{run.bench_figure('psrr', corner, figure):.{decimals}f}"
+                                 for _, figure, decimals in columns])
+    headings = ["corner"] + [heading if "(" in heading or "/" in heading else f"{heading} (uA/V)"
+                             for heading, _, _ in columns]
+    return table(headings, lines) + ["", generated(run.line("bench logs"), commit)]
 
 
 def dynamic_range(run, commit):
@@ -531,6 +564,18 @@ def linearity(root, run, commit):
                                                   f"of `signoff run {run.config}`", commit)]
 
 
+def pins(root, commit):
+    path = Path(root) / LAYOUT
+    print(f"reading {path}")
+    try:
+        name, boundary, rows = pin_table.pin_rows(path)
+    except (OSError, pin_table.PinError, struct.error, UnicodeDecodeError, KeyError, IndexError) as error:
+        raise RenderError(f"cannot read the pins of {path} ({error}); run make layout") from None
+    lines = pin_table.table(LAYOUT, name, boundary, rows).rstrip("\n").split("\n")
+    return lines[2:] + ["", lines[0].replace("Generated by scripts/pin_table.py", "_Generated by scripts/render_results.py "
+                                              "with scripts/pin_table.py", 1) + f" Commit {commit}._"]
+
+
 def commit_name(root):
     """Return the short commit, with +changes when the tree differs from it."""
     try:
@@ -559,6 +604,9 @@ def blocks(root, commit):
         "mismatch": lambda: mismatch(run(CHANNEL), commit),
         "model": lambda: model(run(CHANNEL), commit),
         "dynamic-range": lambda: dynamic_range(run(CHANNEL), commit),
+        "margins": lambda: margins(run(CHANNEL), commit),
+        "pins": lambda: pins(root, commit),
+        "supply-rejection": lambda: supply(run(CHANNEL), commit),
         "linearity": lambda: linearity(root, run(CHANNEL), commit),
     }
     for bench in CHARACTERISED:

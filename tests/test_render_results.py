@@ -167,3 +167,19 @@ def test_main_leaves_document_alone_without_report(tmp_path, capsys):
     assert status == 1
     assert "no report" in capsys.readouterr().err
     assert document.read_text() == "<!-- begin characteristics -->\nold\n<!-- end characteristics -->\n"
+
+
+def test_pin_block_from_a_layout(tmp_path):
+    from test_pin_table import KNOWN, layout
+    gds = layout(tmp_path, "pins_known")
+    (tmp_path / "build/gds").mkdir(parents=True)
+    gds.rename(tmp_path / render_results.LAYOUT)
+    lines = render_results.pins(tmp_path, "abc1234")
+    print("\n".join(lines))
+    assert [line for line in lines if line.startswith("| ") and not line.startswith("| port")] == KNOWN
+    assert "Commit abc1234." in lines[-1]
+
+
+def test_pin_block_without_a_layout_fails(tmp_path):
+    with pytest.raises(render_results.RenderError):
+        render_results.pins(tmp_path, "abc1234")

@@ -45,7 +45,7 @@ corners = ["tt"]
 about = "supply power with no input"
 
 [[spec]]
-name = "supply_rejection"
+name = "ripple_goal"
 figure = "psrr.psrr_in_worst_ua_per_v"
 max = 60.0
 unit = "uA/V"
