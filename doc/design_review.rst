@@ -55,3 +55,55 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - The pair runs at W/L of 20, with gm/Id near 10 at ss_cold.
      - pulse_hg at 50 uA at ss_cold; the model's dynamic range.
      - Met. On the extracted core ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=2u,50u`` gives 7.39 mV/uA at 2 uA and 6.89 mV/uA at 50 uA, 6.8 % of compression (7.4 % on the schematic with its former wire loads). The model's dynamic range is 13,686 or more at every corner (13,686 at ss_hot, 16,886 at ss_cold, bench model of ``signoff run signoff/rx_channel.toml``), against 3,100 in the failing case. Its 10 % error current is 66.7 uA at ss_cold, and ``make linearity`` reads 67.5 uA there on the extracted core.
+
+Second review: supply rejection, AGC loop and array
+---------------------------------------------------
+
+The plan's later part (supply rejection, the automatic gain control loop and the 16-channel array) was reviewed against the built channel by reading and a few short schematic runs, and then fixed. DR-8 is closed by the hardened channel. DR-9 to DR-12 stay open until the AGC loop is built, and DR-13 until the array is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 20 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-8
+     - Neither a Cs split nor a filter on Mp1 reaches 60 uA/V of input-referred supply rejection alone. tia follows 0.22 to 0.31 of vdd up to 20 MHz and 0.72 to 0.89 near 500 MHz.
+     - serious
+     - Mp1 alone on a local rail behind a series resistor and MOS capacitance, 0.3 of Cs returned to that rail, Mp4 kept on vdd, and the switch's deep n-well ring on the rail.
+     - psrr from 1 MHz to 1 GHz at every corner on the extracted core (row supply_rejection of ``signoff run signoff/rx_channel.toml``); noise within 5 % of the channel before the change.
+     - DR8_STATUS
+   * - DR-9
+     - A 1.1 mA echo with 0.5 ns edges passes 50 dBOhm times its current within 0.5 ns, before any AGC branch can conduct, so a range bound judged on that echo fails.
+     - serious
+     - Judge the range on the second of two equal echoes 20 ns apart, and state the first echo's compressed peak.
+     - AGC range bench over 1 uA to 1.1 mA at every corner.
+     - Open. The AGC loop is not built yet.
+   * - DR-10
+     - A loop that senses inp - inn senses a high-passed signal: with 300 uA held for 200 ns, inp - inn falls by a factor of 3 to 4, the gain climbs through the step and the output undershoots.
+     - serious
+     - Sense tia against a slow copy of itself, and judge settling on the AGC levels.
+     - AGC step and strong-return benches.
+     - Open. The AGC loop is not built yet.
+   * - DR-11
+     - A shared analog gate voltage on one AGC branch gives a gain that moves by about 10 dB between ss_cold and ss_hot, so the readout cannot know the gain.
+     - serious
+     - Four levels, each branch driven rail to rail by its own comparator, and the four level outputs exported.
+     - ac bench printing each level's transimpedance at every corner.
+     - Open. The AGC loop is not built yet.
+   * - DR-12
+     - agc_en with gain_hi low puts the AGC branches across Rf_lg, and Rf_eff of 100 to 140 ohm inverts the transimpedance at ss_cold, as in DR-2.
+     - minor
+     - Gate agc_en with gain_hi in the cell.
+     - Mode-change bench with agc_en high and gain_hi low.
+     - Open. The AGC loop is not built yet.
+   * - DR-13
+     - One aggressor is not the array's worst case: a near target lights several channels, and their photocurrent returns through the photodiodes' common node.
+     - minor
+     - Light 15 channels around one dark channel, with a package model of the shared supply, ground and common return.
+     - Array crosstalk bench.
+     - Open. The array is not built yet.

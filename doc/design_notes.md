@@ -99,17 +99,7 @@ The benches in benches/characterisation.toml measure what the specification has 
 
 ### Supply rejection
 
-`make psrr` runs `signoff sim benches/characterisation.toml psrr --corner CORNER` at all five corners, on the extracted core. The deck holds high gain with no light and runs two AC sweeps from 1 to 100 MHz, one with 1 V on vdd and one from the photocurrent source. The differential output of the first over the transimpedance of the second gives the input-referred current per volt of ripple. The same deck integrates the output noise from 1 MHz to 1 GHz as the noise bench does. The last column is the amplitude of a sine on vdd whose input-referred amplitude at the worst frequency equals the rms input noise.
-
-| corner | 1 MHz (uA/V) | 10 MHz (uA/V) | 100 MHz (uA/V) | worst (uA/V) | at | rms input noise | ripple equal to the noise |
-|---|---|---|---|---|---|---|---|
-| tt | 125.1 | 123.4 | 153.4 | 153.4 | 100 MHz | 141.9 nA | 0.93 mV |
-| ss_cold | 87.1 | 85.6 | 110.7 | 110.7 | 100 MHz | 114.2 nA | 1.03 mV |
-| ss_hot | 89.5 | 89.2 | 114.5 | 114.5 | 100 MHz | 134.6 nA | 1.18 mV |
-| ff_cold | 170.2 | 167.4 | 200.1 | 200.1 | 100 MHz | 144.4 nA | 0.72 mV |
-| ff_hot | 167.1 | 164.7 | 202.1 | 202.1 | 100 MHz | 182.5 nA | 0.90 mV |
-
-The rejection is nearly flat up to 10 MHz and worsens toward 100 MHz, so the worst value sits at the top of the band at every corner. Less than 0.72 mV of ripple amplitude on vdd anywhere from 1 to 100 MHz keeps the supply's contribution under the rms input noise at every corner. The channel therefore needs a well decoupled supply.
+The supply-rejection bench is now part of the sign-off, and the section "Supply rejection" below gives its history and results.
 
 ### Overload recovery
 
@@ -131,21 +121,24 @@ A copy of the tt run deck with extra measurements, not kept, shows how the outpu
 
 The noise_breakdown deck runs the noise bench's analysis with a summary count of one (`noise v(outp,outn) ipd dec 50 1e6 1e9 1`). With that count, ngspice 45 adds every device's integrated output noise to the integrated noise plot, in V rms unless sqrnoise is set. A MOS device appears as onoise_total.m.PATH and a resistor as onoise_total_r.PATH (each sky130 resistor as a body and a head), and the parts of a device (id, 1overf, thermal and others) follow its name. Without the count the plot holds onoise_total alone. The deck writes the plot with `print all` into contributions.txt in its run folder, and the script adds the devices' powers line by line and divides the square root of each sum by the 20 MHz transimpedance. The script fails if its lines do not add up to ngspice's own total within 0.5 %.
 
+The table comes from `make noise-breakdown` on the channel with Mp1's filtered rail, the pfet beside the low-gain switch and the lvt followers.
+
 | line | tt (nA rms) | ss_hot (nA rms) | budget (nA rms) | within 20 % |
 |---|---|---|---|---|
-| Rf | 65.4 | 62.6 | 55 | yes at both (+19 %, +14 %) |
-| Mp1, Mn2, Mn3, Mp4 | 78.3 | 82.9 | 55 | no at both (+42 %, +51 %) |
-| Rg | 37.5 | 37.9 | 40 | yes at both |
-| gain stage | 94.0 | 86.7 | 80 | yes at both (+17 %, +8 %) |
-| followers | 27.5 | 24.7 | 20 | no at both (+37 %, +24 %) |
+| Rf | 64.6 | 61.6 | 55 | yes at both (+17 %, +12 %) |
+| Mp1, Mn2, Mn3, Mp4 | 81.7 | 84.2 | 55 | no at both (+49 %, +53 %) |
+| Rg | 38.1 | 37.8 | 40 | yes at both |
+| gain stage | 91.9 | 85.1 | 80 | yes at both (+15 %, +6 %) |
+| followers | 17.8 | 18.3 | 20 | yes at both (-11 %, -8 %) |
 | Rb and Rs | 25.4 | 20.2 | 25 | yes at both (+2 %, -19 %) |
-| bias | 11.8 | 8.2 | none | |
-| low-gain switch and Rf_lg | 16.4 | 18.3 | none | |
-| fixture (20 ohm, gain pin) | 18.9 | 16.9 | none | |
-| total, root-sum-square | 151.0 | 146.5 | 125 | |
-| noise bench in_rms_na | 151.0 | 146.5 | | |
+| bias | 11.4 | 8.4 | none | |
+| low-gain switch and Rf_lg | 17.1 | 18.6 | none | |
+| fixture (20 ohm, gain pin) | 18.0 | 15.8 | none | |
+| other (the rail's filter and bypass) | 1.5 | 1.4 | none | |
+| total, root-sum-square | 149.9 | 144.8 | 125 | |
+| noise bench in_rms_na | 149.9 | 144.8 | | |
 
-The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 57.3 nA at tt, Mn3 40.5 nA, Mp1 25.6 nA and Mp4 23.5 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 62.7 and 60.8 nA and the loads 23.8 and 23.7 nA. Three lines that the plan did not budget add 27.7 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
+The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 60.0 nA at tt, Mn3 42.4 nA, Mp1 25.4 nA and Mp4 25.3 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 61.2 and 59.6 nA and the loads 23.2 nA each. The followers came within their budget when they moved to lvt devices at twice the width (27.5 nA at tt before). The rail's filter adds 1.5 nA, because its resistor's noise reaches tia through Mp1's degenerated gm and inn through the share of Cs alike, and cancels as the supply ripple does. Three lines that the plan did not budget add about 27 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
 
 The deck prints in_rms_na and the transimpedance as figures. The device list stays in the run folder, because device names are not figures, and `make noise-breakdown` prints every device of 5 nA or more under its line.
 
@@ -202,6 +195,42 @@ scripts/render_results.py (`make docs`) renders the results tables of the README
 ### Schematic symbol
 
 cells/rx_channel.sym carries spice_primitive, so xschem writes one instance line for the channel and no subcircuit of its own. Without it xschem looks for rx_channel.sch, finds none, and writes an empty rx_channel subcircuit that would replace the real netlist. tests/test_xschem_symbol.py netlists tests/cases/rx_channel_place.sch with the PDK's xschemrc and checks the instance's nets against the port order of the rx_channel subcircuit, and it fails if xschem is missing.
+
+## Supply rejection
+
+The input stage's output follows vdd, because Mp1's source sat on vdd and the loop moves the trip point with it. Cc passes that ripple to inp, while Cs holds inn to vss above the converter pole, so the ripple became a differential signal. The psrr bench (benches/psrr.sp) puts 1 V of AC on vdd in high gain with no light, sweeps 1 MHz to 1 GHz, and divides the differential output by the 20 MHz transimpedance, as the noise row refers its output noise. Dividing by the transimpedance at each frequency instead would inflate the ripple above the channel's band, where a real echo has no energy. The bench also prints tia's own supply gain.
+
+### Before the filter
+
+`signoff sim benches/characterisation.toml psrr --corner CORNER` on the extracted core, before the change:
+
+| corner | 1 MHz | 10 MHz | 100 MHz | 1 GHz | worst | at | tia/vdd, 1 MHz | 100 MHz | 500 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 93.7 | 122.9 | 152.4 | 181.9 | 306.1 uA/V | 479 MHz | 0.282 | 0.349 | 0.889 |
+| ss_cold | 70.1 | 85.2 | 110.4 | 87.0 | 223.1 uA/V | 417 MHz | 0.218 | 0.285 | 0.759 |
+| ss_hot | 73.5 | 88.9 | 113.9 | 74.9 | 203.4 uA/V | 363 MHz | 0.241 | 0.312 | 0.722 |
+| ff_cold | 110.7 | 166.4 | 198.1 | 323.2 | 392.4 uA/V | 575 MHz | 0.306 | 0.361 | 0.811 |
+| ff_hot | 112.3 | 163.8 | 199.4 | 274.8 | 374.8 uA/V | 501 MHz | 0.313 | 0.379 | 0.832 |
+
+Below the band tia follows 0.22 to 0.31 of vdd, about gm1 over gm1 + gm2 + gm3 (4.2 of 16 mS at tt). Near 500 MHz the loop has run out of gain, and tia follows 0.72 to 0.89 of vdd.
+
+### Attempts
+
+Each attempt below was a run of the psrr bench with `--schematic` on a copy of the cells with trial values in the filter and the Cs share (ideal R and C first, kit devices last). The copies were not kept.
+
+1. A 50 ohm, 32 pF filter on Mp1 alone, no Cs share: 103 uA/V worst at tt, at 14 MHz. Below the filter pole the rail carries the whole ripple, so the low band is untouched (78 uA/V at 1 MHz, 103 uA/V at 10 MHz).
+2. The same filter with 0.28 of Cs returned to the rail: 52 uA/V at 240 MHz, tt. The low band now cancels (10 uA/V at 1 MHz), but tia's response to the rail rises toward the filter pole while the share stays flat, so the residue peaks between 100 and 300 MHz.
+3. The share at 0.30, 0.34 and 0.38 with three filters, tt: 52, 52 and 52 uA/V at 50 ohm and 32 pF; 37, 37 and 39 uA/V at 75 ohm and 32 pF; 30, 31 and 39 uA/V at 50 ohm and 64 pF. The filter's time constant sets the residue, and the share matters little between 0.3 and 0.34.
+4. 100 ohm and 24 pF with a share of 0.30 at the five corners: 36, 36, 32, 38 and 40 uA/V (tt, ss_cold, ss_hot, ff_cold, ff_hot). This filter costs the least area for its time constant.
+5. Kit devices, two res_high_po_5p73 in parallel (101 ohm) and an nfet_01v8 capacitor of 72 fingers (24 pF), with Cs as 18.4 and 12 um plates: 37, 34, 30, 45 and 46 uA/V. The resistors' low corner moves the pole up at ff. Noise on the schematic rose by 1.9 % at tt and 1.4 % at ff_hot. The 0.12 V drop leaves Mp1 0.58 V of Vds - Vdsat at ss_cold (a device listing of the schematic, not kept).
+
+### Low-gain pulse with the filter
+
+Attempt 5 took pulse_lg to -14.96 % at ss_cold (limit 15 %), from -11.9 % without the filter, both on the schematic. With the share taken off, the filter alone read -13.8 %. The filter's resistance degenerates Mp1 below its pole, which lowers gm1 + gm2 where the low-gain pulse is made, and the rail moves with Mp1's signal current, which the share then couples onto inn. In low gain the rejection is not needed, so xmbp, a W 200 pfet closed by gain_hi low, shorts the resistor (19 ohm at ss_cold). pulse_lg then read -12.6 % at ss_cold, and -12.1 % once the pfet beside the low-gain switch was added.
+
+### Result
+
+RESULT_PLACEHOLDER
 
 ## Device margins
 
