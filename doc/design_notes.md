@@ -138,7 +138,7 @@ The table comes from `make noise-breakdown` on the channel with Mp1's filtered r
 | total, root-sum-square | 149.9 | 144.8 | 125 | |
 | noise bench in_rms_na | 149.9 | 144.8 | | |
 
-The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 60.0 nA at tt, Mn3 42.4 nA, Mp1 25.4 nA and Mp4 25.3 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 61.2 and 59.6 nA and the loads 23.2 nA each. The followers came within their budget when they moved to lvt devices at twice the width (27.5 nA at tt before). The rail's filter adds 1.5 nA, because its resistor's noise reaches tia through Mp1's degenerated gm and inn through the share of Cs alike, and cancels as the supply ripple does. Three lines that the plan did not budget add about 27 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
+The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 60.0 nA at tt, Mn3 42.4 nA, Mp1 25.4 nA and Mp4 25.3 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 61.2 and 59.6 nA and the loads 23.2 nA each. The followers came within their budget when they moved to lvt devices at twice the width (27.5 nA at tt before). The rail's filter and its bypass add 1.5 nA at tt. Three lines that the plan did not budget add about 27 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
 
 The deck prints in_rms_na and the transimpedance as figures. The device list stays in the run folder, because device names are not figures, and `make noise-breakdown` prints every device of 5 nA or more under its line.
 
