@@ -84,6 +84,16 @@ class Pen:
                 self.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
             self.cuts(cut, x - span_x / 2, y - span_y / 2, x + span_x / 2, y + span_y / 2)
 
+    def field(self, bottom, top, x1, y1, x2, y2):
+        # Join two metals over a whole box, with every cut that fits between them
+        start = METALS.index(bottom)
+        end = METALS.index(top)
+        for lower, cut, upper in STEPS[start:end]:
+            inset = max(ENCLOSURE[(lower, cut)], ENCLOSURE[(upper, cut)])
+            for metal in (lower, upper):
+                self.box(metal, x1, y1, x2, y2)
+            self.cuts(cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+
     def port(self, metal, name, x1, y1, x2, y2):
         self.box(metal, x1, y1, x2, y2)
         pin_number, pin_datatype = PINS[metal]
@@ -273,9 +283,18 @@ NARROW_FINGERS = 10
 STAGE_WIDTH = 57.2
 HEIGHT = 58.85
 
-# Long routes from the input stage to the right edge, in met3
-# tia runs lowest, next to inp, and vbp highest, away from iin. gain_hi sits between fb and vbp.
-ROUTE_Y = {"tia": 44.5, "fb": 46.5, "gain_hi": 48.5, "vbp": 50.525}
+# Long routes from the input stage to the right, in met3
+# tia runs lowest, next to inp, as far as the Cc plate, and vbp highest, away from iin. gain_hi and vbp
+# reach the right edge.
+ROUTE_Y = {"tia": 44.5, "gain_hi": 48.5, "vbp": 50.525}
+DRIVER_Y = 46.5
+
+# Feedback loop pins on the left edge
+# tia and fb are joined outside the core, so the loop from the drains through both pins to Rf_lg
+# is kept short and wide. tia leaves on the PMOS drain strap, fb on a met4 band from Rf_lg1.
+FB_PIN_Y = 46.8
+FB_BAND = (45.7, 47.85)
+FB_JOG = (48.95, 50.15)
 
 # Rail capacitor
 # Fingers of W 10 um and L 4 um. Each gate runs from a poly rung below its row to one above it, and
@@ -388,21 +407,32 @@ def draw_rail_capacitor(layout, width):
 
 
 # Input stage
+# Room between the switch's diffusion and the ring's inner edge on the left, for a well tap
+WELL_GAP = 0.82
+
+
 def switch_block(pen, ox, oy):
     # Low-gain switch and its body switch in an isolated p-well, inside a deep n-well ring on rail
-    sx = ox + 1.43 + 0.8
+    sx = ox + 1.43 + WELL_GAP
     sy = oy + 1.43 + 1.0
     switch = mos_row(pen, sx, sy, 10.0, 0.15, ["swgate"] * 20,
                      ["lgsrc", "lgmid"] * 10 + ["lgsrc"], {"swgate": "top"}, "n", lvt=True)
     body = mos_row(pen, switch["right"] + 1.0, sy, 1.0, 0.15, ["swgate"], ["lgsrc", "swbody"],
                    {"swgate": "top"}, "n", lvt=True)
     pen.box("lvtn", switch["left"] - 0.18, switch["bottom"] - 0.18, body["right"] + 0.18, switch["top"] + 0.18)
+    # Well taps above, below and left of the fingers, joined as one U
+    # In high gain only Mbg holds the well, and the well's own resistance to the fingers lets their
+    # junctions couple lgmid to lgsrc, across Rf.
     body_tap = switch["top"] + 1.0
-    tap_strip(pen, switch["left"], body_tap, body["right"], body_tap + 0.41, "p")
+    low_tap = sy - 0.68
+    side_tap = switch["left"] - 0.27 - 0.41
+    tap_strip(pen, side_tap, body_tap, body["right"], body_tap + 0.41, "p", trim=(0.41, 0.0))
+    tap_strip(pen, side_tap, low_tap, body["right"], low_tap + 0.41, "p", trim=(0.41, 0.0))
+    tap_strip(pen, side_tap, low_tap, side_tap + 0.41, body_tap + 0.41, "p", trim=(0.41, 0.41))
 
     # Deep n-well and its n-well ring
     # The ring straddles the deep n-well edge, 1.03 um inside and 0.4 um outside.
-    inner = (switch["left"] - 0.8, sy - 1.0, body["right"] + 0.8, body_tap + 1.0)
+    inner = (switch["left"] - WELL_GAP, sy - 1.0, body["right"] + 0.8, body_tap + 1.0)
     well = (inner[0] - 1.03, inner[1] - 1.03, inner[2] + 1.03, inner[3] + 1.03)
     outer = (well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
     pen.box("dnwell", *well)
@@ -417,8 +447,10 @@ def switch_block(pen, ox, oy):
     tap_strip(pen, ring[2] - 0.205, ring[1] - 0.205, ring[2] + 0.205, ring[3] + 0.205, "n", trim=(0.6, 0.6))
 
     # Switch sources and drains on met2 straps
+    # The drain strap crosses the middle of the strips, level with Rf_lg1's head, so each strip is
+    # fed from its centre.
     lgsrc_y = sy + 0.5
-    lgmid_y = sy + 2.2
+    lgmid_y = sy + 5.0
     strap(pen, switch, "lgsrc", lgsrc_y, extend=(0.0, body["right"] - switch["right"]))
     pen.via(strip_x(body, "lgsrc")[0], lgsrc_y, "met1", "met2")
     strap(pen, switch, "lgmid", lgmid_y)
@@ -432,9 +464,15 @@ def switch_block(pen, ox, oy):
     pen.box("li", link - 0.085, bs_bar[2], link + 0.085, sw_bar[2])
     pen.via(link, sw_bar[2], "li", "met2")
 
-    # Tie Mbs's drain to the well tap
+    # Strap the switch's gate bar in met1
+    # The li bar alone puts hundreds of ohms between the driver and the far fingers.
+    for x in switch["gates"]:
+        pen.box("mcon", x - 0.085, sw_bar[2] - 0.085, x + 0.085, sw_bar[2] + 0.085)
+    pen.box("met1", sw_bar[0], sw_bar[2] - 0.145, link, sw_bar[2] + 0.145)
+
+    # Tie Mbs's drain to the well taps above and below the switch
     body_x = strip_x(body, "swbody")[0]
-    pen.box("met1", body_x - 0.13, body["top"], body_x + 0.13, body_tap + 0.2)
+    pen.box("met1", body_x - 0.13, low_tap + 0.1, body_x + 0.13, body_tap + 0.2)
     pen.via(body_x, body_tap + 0.2, "met1", "met2")
     return {"outer": outer, "ring": ring, "switch": switch, "lgsrc_y": lgsrc_y, "lgmid_y": lgmid_y,
             "gate": (link, sw_bar[2]), "body": (body_x, body_tap + 0.2)}
@@ -457,7 +495,8 @@ def pfet_switch(pen, band, block):
 
     # Sources and drains on met2 straps, up to the switch's own
     # lgsrc rises in met2 straight onto the switch's source strap. lgmid rises in met3, because it
-    # crosses that strap on the way to the switch's drain strap.
+    # crosses that strap on the way to the switch's drain strap. Both drain straps carry met3 over
+    # their whole length, joined by a via field, so the riser meets no single cut.
     lgsrc_y = y0 + 10.0 - 0.5
     lgmid_y = y0 + 0.5
     strap(pen, pfet, "lgsrc", lgsrc_y)
@@ -467,9 +506,10 @@ def pfet_switch(pen, band, block):
     if not block["switch"]["left"] < src_x < mid_x < block["switch"]["right"]:
         raise ValueError("the pfet's risers miss the switch's straps")
     pen.box("met2", src_x - 0.16, lgsrc_y, src_x + 0.16, block["lgsrc_y"])
-    pen.via(mid_x, lgmid_y, "met2", "met3")
+    for row, y in ((pfet, lgmid_y), (block["switch"], block["lgmid_y"])):
+        xs = strip_x(row, "lgmid")
+        pen.field("met2", "met3", min(xs) - 0.16, y - 0.3, max(xs) + 0.16, y + 0.3)
     pen.box("met3", mid_x - 0.25, lgmid_y, mid_x + 0.25, block["lgmid_y"])
-    pen.via(mid_x, block["lgmid_y"], "met2", "met3")
     return pfet
 
 
@@ -556,7 +596,7 @@ def draw_vcf_tia(layout, band):
         pen.box("met1", x - 0.13, mp1["top"], x + 0.13, mp1_tap + 0.1)
 
     # Resistors
-    rg = resistor(pen, 1.2, resistor_y, 1.0, 0.75)
+    rg = resistor(pen, snap(nmos["right"] + 1.6), resistor_y, 1.0, 0.75)
     rf = resistor(pen, vdd_well_right + 0.85, resistor_y, 2.0, 14.15)
     rflg2 = resistor(pen, rf["right"] + 0.84 + 0.2, resistor_y, 6.0, 0.56)
     rflg1 = resistor(pen, rflg2["left"] + 0.2, rflg2["y2"] + 0.84 + 0.2, 6.0, 1.775)
@@ -573,7 +613,7 @@ def draw_vcf_tia(layout, band):
         raise ValueError("the rail resistors run past the top edge")
 
     # Gate driver for the switch, right of the ring
-    driver_n = mos_row(pen, outer[2] + 0.45, ROUTE_Y["fb"], 1.0, 0.15, ["gain_hi", "gain_hi"],
+    driver_n = mos_row(pen, outer[2] + 0.45, DRIVER_Y, 1.0, 0.15, ["gain_hi", "gain_hi"],
                        ["swgate", "vss", "swbody"], {"gain_hi": "top"}, "n")
     if driver_n["right"] > STAGE_WIDTH - 1.2:
         raise ValueError("the input stage is wider than its share of the core")
@@ -586,44 +626,58 @@ def draw_vcf_tia(layout, band):
             ring[1] + 0.2)
 
     # Rail bus in met3 from the bypass and Mp1 to the rail resistors
+    # In low gain Mp1's 1.2 mA reaches vdd through the bus and the bypass, so the bus meets both
+    # straps through via fields. A few ohms there degenerate Mp1 and deepen the 500 uA pulse's
+    # compression at ss_cold.
     bus_y = xmbp_y + 3.75
     rail_xs = strap(pen, xmbp, "rail", bus_y)
     pen.box("met3", min(rail_xs) - 0.25, bus_y - 0.25, rr2["bottom"][0] + 0.25, bus_y + 0.25)
-    for x in rail_xs[::4]:
-        pen.via(x, bus_y, "met2", "met3")
+    pen.field("met2", "met3", min(rail_xs) - 0.16, bus_y - 0.3, max(rail_xs) + 0.16, bus_y + 0.3)
     for rr in (rr1, rr2):
         x, y = rr["bottom"]
         pen.via(x, y, "met1", "met3")
         pen.box("met3", x - 0.25, y, x + 0.25, bus_y)
     mp1_strap = mp1_tap + 0.205
     xs = strip_x(mp1, "rail")
-    pen.box("met2", min(xs) - 0.16, mp1_strap - 0.16, max(xs) + 0.16, mp1_strap + 0.16)
     for x in xs:
         pen.via(x, mp1_strap, "met1", "met2")
+    pen.field("met2", "met3", min(xs) - 0.16, mp1_strap - 0.2, max(xs) + 0.16, mp1_strap + 0.2)
     riser = snap(centre)
-    pen.via(riser, mp1_strap, "met2", "met3")
-    pen.box("met3", riser - 0.25, mp1_strap, riser + 0.25, bus_y)
+    pen.box("met3", riser - 0.6, mp1_strap - 0.2, riser + 0.6, bus_y)
 
-    # Sources of the NMOS row down to the capacitor's top tap
+    # Sources of the NMOS row down to the capacitor's top tap, each onto its own via into the shield
     for x in strip_x(nmos, "vss"):
         pen.box("met1", x - 0.13, bottom - 0.2, x + 0.13, nmos["bottom"])
+        pen.via(x, bottom - TAP_HEIGHT / 2, "met1", "met2")
 
-    # Drains on tia, joined by a met3 riser that continues into the tia route
-    # The riser is met3, so that the iin wire can pass between the rows in met2.
+    # Drains on tia
+    # The PMOS drain strap runs on to the tia pin at the left edge, under a met3 band that takes every
+    # drain strip in parallel. The NMOS strap rises to the band in met3, across the iin wire in met2.
+    # The riser is kept off the gate bars' li joins, because every fF between tia and iin sits across
+    # Rf and costs about 2 MHz of high-gain bandwidth.
     nmos_strap = nmos_y + 4.3
-    strap(pen, nmos, "tia", nmos_strap)
+    nmos_tia = strap(pen, nmos, "tia", nmos_strap)
     pmos_tia = strip_x(mp4_left, "tia") + strip_x(mp1, "tia") + strip_x(mp4_right, "tia")
     pmos_strap = pmos_y + 0.5
-    pen.box("met2", min(pmos_tia) - 0.16, pmos_strap - 0.3, max(pmos_tia) + 0.16, pmos_strap + 0.3)
+    band_right = max(pmos_tia) + 0.16
+    pen.box("met2", 0.0, pmos_strap - 0.3, band_right, pmos_strap + 0.3)
     for x in pmos_tia:
         pen.via(x, pmos_strap, "met1", "met2")
-    tia_x = strip_x(nmos, "tia")[-1]
-    pen.via(tia_x, nmos_strap, "met2", "met3")
-    pen.via(tia_x, pmos_strap, "met2", "met3")
-    pen.box("met3", tia_x - 0.25, nmos_strap, tia_x + 0.25, ROUTE_Y["tia"])
-    routes = {"tia": tia_x}
+    pen.field("met2", "met3", 0.3, pmos_strap - 0.3, band_right, pmos_strap + 0.3)
+    pen.box("met3", 0.3, pmos_strap - 0.45, band_right, pmos_strap + 0.45)
+    pen.box("met3", band_right - 1.0, pmos_strap - 0.45, band_right, ROUTE_Y["tia"] + 0.25)
+    riser_x = snap(max(nmos_tia) - 0.185)
+    pen.field("met2", "met3", min(nmos_tia) - 0.16, nmos_strap - 0.3, max(nmos_tia) + 0.16, nmos_strap + 0.3)
+    pen.box("met3", riser_x - 0.25, nmos_strap - 0.3, riser_x + 0.25, pmos_strap)
+    routes = {"tia": band_right - 0.5}
+    ports = {"tia": ("met2", (0.0, pmos_strap - 0.3, 0.8, pmos_strap + 0.3))}
 
-    # Inverter gates on iin, with Rg, Rf and Rf_lg2, from the left edge
+    # Inverter gates on iin, with Rg, Rf and Rf_lg2
+    # The photodiode's current comes in from the left edge on a thin wire past the gates, then
+    # crosses to Rf_lg2 on a wide met2 plate, so the gates see Rf_lg2 through a fraction of an ohm.
+    # Rg and Rf join the plate, and a met1 bridge joins the bottom heads of Rf and Rf_lg2. The plate
+    # stays below the Mp4 row and clear of the NMOS drains, because every fF between tia and iin
+    # sits across Rf.
     iin_bar = nmos["bars"]["iin"]
     mp1_bar = mp1["bars"]["iin"]
     for x in (nmos["gates"][2], nmos["gates"][5]):
@@ -631,12 +685,22 @@ def draw_vcf_tia(layout, band):
     iin_y = iin_bar[2]
     for x in (iin_bar[0] + 0.2, iin_bar[1] - 0.2):
         pen.via(x, iin_y, "li", "met2")
-    rflg2_x = rflg2["left"] + 0.2 + 0.5
-    pen.box("met2", 0.0, iin_y - 0.16, rflg2_x + 0.16, iin_y + 0.16)
-    for x, y in (rg["top"], rf["bottom"], (rflg2_x, rflg2["bottom"][1])):
-        pen.via(x, y, "met1", "met2")
-        pen.box("met2", x - 0.16, min(y, iin_y), x + 0.16, max(y, iin_y))
-    ports = {"iin": ("met2", (0.0, iin_y - 0.16, 0.5, iin_y + 0.16))}
+    plate_left = snap(nmos["right"] + 0.4)
+    plate_right = rf["right"] + 0.3
+    plate_y = (rg["top"][1] - 1.38, iin_y - 0.6)
+    heads_bottom = rf["bottom"][1] - 0.88
+    heads_top = rf["bottom"][1] + 0.77
+    pen.box("met2", 0.0, iin_y - 0.16, plate_left + 0.5, iin_y + 0.16)
+    pen.box("met2", plate_left, plate_y[1], plate_left + 0.5, iin_y + 0.16)
+    pen.box("met2", plate_left, plate_y[0], plate_right, plate_y[1])
+    pen.box("met2", rf["left"] + 0.28, heads_bottom, plate_right, plate_y[1])
+    pen.box("met2", rf["left"] + 0.28, heads_bottom, rflg2["right"] - 0.31, heads_top)
+    rg_x, rg_y = rg["top"]
+    pen.field("met1", "met2", rg_x - 0.42, rg_y - 0.98, rg_x + 0.42, rg_y + 0.97)
+    for head in (rf, rflg2):
+        pen.field("met1", "met2", head["left"] + 0.33, heads_bottom + 0.1, head["right"] - 0.33, heads_top - 0.1)
+    pen.box("met1", rf["right"] - 0.32, heads_bottom - 0.05, rflg2["left"] + 0.34, heads_top + 0.2)
+    ports["iin"] = ("met2", (0.0, iin_y - 0.16, 0.5, iin_y + 0.16))
 
     # Feed Mn3 through Rg
     gate3_bar = nmos["bars"]["gate3"]
@@ -662,24 +726,36 @@ def draw_vcf_tia(layout, band):
     routes["vbp"] = vbp_xs[1]
 
     # Low-gain path: switch source to Rf_lg2, switch drain to Rf_lg1
-    lg_x = rflg2["right"] - 0.7
-    pen.box("met2", lg_x - 0.16, block["lgsrc_y"] - 0.3, block["switch"]["left"], block["lgsrc_y"] + 0.3)
-    pen.via(lg_x, rflg2["top"][1] - 0.6, "met1", "met2")
-    pen.box("met2", lg_x - 0.16, block["lgsrc_y"], lg_x + 0.16, rflg2["top"][1] - 0.6)
-    lgmid_x = lg_x - 1.0
-    pen.box("met2", lgmid_x - 0.16, block["lgmid_y"] - 0.3, block["switch"]["left"] + 1.0, block["lgmid_y"] + 0.3)
-    pen.box("met2", lgmid_x - 0.16, block["lgmid_y"], lgmid_x + 0.16, rflg1["bottom"][1])
-    pen.via(lgmid_x, rflg1["bottom"][1], "met1", "met2")
+    # Each head is covered by a met2 plate with a full via field, and each plate runs straight across
+    # the ring onto its strap, lgsrc at the foot of the switch and lgmid at its middle.
+    switch_left = block["switch"]["left"]
+    head_left = rflg2["left"] + 0.34
+    head_right = rflg2["right"] - 0.31
+    src_y = rflg2["top"][1]
+    pen.field("met1", "met2", head_left, src_y - 0.98, head_right, src_y + 0.96)
+    pen.box("met2", head_left, block["lgsrc_y"] - 0.3, switch_left, src_y + 0.96)
+    mid_y = rflg1["bottom"][1]
+    pen.field("met1", "met2", head_left, mid_y - 0.94, head_right, mid_y + 0.96)
+    pen.box("met2", head_left, mid_y - 0.94, switch_left - WELL_GAP, mid_y + 0.96)
+    pen.box("met2", head_left, block["lgmid_y"] - 0.3, switch_left + 1.0, block["lgmid_y"] + 0.3)
 
     # Feedback node from both feedback resistors
-    # Rf's top end drops to the fb route in met4, across the gain_hi and vbp routes.
-    fb_y = ROUTE_Y["fb"]
+    # Rf_lg1's top head rises through a full via field into the fb band, which runs in met4 to the
+    # left edge over the PMOS row. Rf's top end drops onto the band, across the gain_hi and vbp routes.
+    fb_y = rflg1["top"][1]
+    pen.field("met1", "met4", head_left, fb_y - 0.97, head_right, fb_y + 0.98)
+    # The band jogs up over Mp1's well tap, through the gaps beside Mp1, to keep off its gates.
+    jog = (snap(mp4_left["right"] + 0.3), snap(mp4_right["left"] - 0.3))
+    pen.box("met4", 0.3, FB_BAND[0], jog[0] + 1.2, FB_BAND[1])
+    pen.box("met4", jog[1] - 1.2, FB_BAND[0], head_right, FB_BAND[1])
+    pen.box("met4", jog[0], FB_BAND[0], jog[0] + 1.2, FB_JOG[1])
+    pen.box("met4", jog[1] - 1.2, FB_BAND[0], jog[1], FB_JOG[1])
+    pen.box("met4", jog[0], FB_JOG[0], jog[1], FB_JOG[1])
     rf_x, rf_top = rf["top"]
-    pen.via(rf_x, rf_top, "met1", "met4")
-    pen.box("met4", rf_x - 0.25, fb_y, rf_x + 0.25, rf_top)
-    pen.via(rf_x, fb_y, "met3", "met4")
-    pen.via(rflg1["top"][0], fb_y, "met1", "met3")
-    routes["fb"] = rf_x
+    pen.via(rf_x, rf_top, "met1", "met4", 1.4, 1.4)
+    pen.box("met4", rf_x - 0.5, FB_BAND[1] - 0.5, rf_x + 0.5, rf_top)
+    pen.via(1.0, FB_PIN_Y, "met2", "met4", 1.6, 1.6)
+    ports["fb"] = ("met2", (0.0, FB_PIN_Y - 0.8, 1.8, FB_PIN_Y + 0.8))
 
     # Switch gate from both driver halves
     gate_y = block["gate"][1]
@@ -706,7 +782,8 @@ def draw_vcf_tia(layout, band):
     tap_strip(pen, driver_n["left"], driver_tap, driver_n["right"], driver_tap + 0.41, "p")
     pen.box("met1", vss_x - 0.13, driver_tap + 0.2, vss_x + 0.13, driver_n["bottom"])
     pen.via(vss_x, driver_n["bottom"] - 0.5, "met1", "met2")
-    pen.box("met2", vss_x - 0.16, band["wide_tap"] + 0.2, vss_x + 0.16, driver_n["bottom"] - 0.5)
+    pen.via(vss_x, driver_n["bottom"] + 0.5, "met1", "met2")
+    pen.box("met2", vss_x - 0.16, band["wide_tap"] + 0.2, vss_x + 0.16, driver_n["bottom"] + 0.5)
     pen.via(vss_x, band["wide_tap"] + 0.2, "met1", "met2")
 
     # Gain pin to the bypass, Mpg, Mng and Mbg
@@ -898,14 +975,15 @@ def draw_rx_core(layout):
     ports["vdd"] = ("met2", (0.0, HEIGHT - RAIL_HEIGHT, width, HEIGHT))
 
     # Routes from the input stage to the right edge
-    for name, start in routes.items():
+    for name in ("gain_hi", "vbp"):
         y = ROUTE_Y[name]
-        pen.box("met3", start - 0.25, y - 0.25, width - 0.3, y + 0.25)
+        pen.box("met3", routes[name] - 0.25, y - 0.25, width - 0.3, y + 0.25)
         pen.via(width - 0.55, y, "met2", "met3")
         ports[name] = ("met2", (width - 0.8, y - 0.2, width, y + 0.2))
 
-    # tia down to the Cc top plate
+    # tia over to the Cc top plate
     tia_drop = STAGE_WIDTH - 0.35
+    pen.box("met3", routes["tia"], ROUTE_Y["tia"] - 0.25, tia_drop + 0.25, ROUTE_Y["tia"] + 0.25)
     pen.via(tia_drop, ROUTE_Y["tia"], "met3", "met4")
     pen.box("met4", tia_drop - 0.25, MIM_SIZE + 1.6, tia_drop + 0.25, ROUTE_Y["tia"])
 
