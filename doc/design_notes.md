@@ -590,3 +590,65 @@ The model bench prints these figures besides its former ones.
 | rail_tz_db, rail_tz_lg_db, rail_bw_pct, rail_stage_bw_pct | the model less the same model with Mp1's source on vdd |
 
 The crossed corners and `signoff run` were not run for this work. tests/cases/model/listings.py writes the device and capacitor listings that tests/test_model.py reads.
+
+## Layout with a short feedback loop
+
+In low gain the loop from the drains of Mp1, Mn2, Mn3 and Mp4 through the tia pin, the fb pin, Rf_lg1, the switch and Rf_lg2 back to the inverter gates is in series with Rf_eff, about 250 ohm, because fb is joined to tia outside the core. layout/rx_core.py now keeps that whole loop inside the input stage. tia and fb are pinned on met2 at the left edge beside iin, and only tia goes on to the right, to the Cc plate. The PMOS drain strap runs on to the tia pin under a met3 band, with a via2 under every drain strip, and the NMOS drain strap joins the band through a via field and a met3 riser. fb leaves Rf_lg1's top head through a via field from met1 to met4 and runs to its pin on a met4 band, which jogs over Mp1's well tap to keep off Mp1's gates. Each head of Rf_lg carries a met2 plate over a full via field, and each plate crosses the ring straight onto its strap, lgsrc at the foot of the switch's fingers and lgmid across their middle. The photodiode current reaches the gates on the thin wire from its pin and goes on to Rf_lg2 over a wide met2 plate, which also takes Rf and Rg (now right of the NMOS row). A met1 bridge joins the bottom heads of Rf and Rf_lg2.
+
+The switch's p-well is tapped above, below and left of the fingers, where it had one tap above them, and the switch's gate bar is strapped in met1. In high gain only Mbg holds the well and only Mng the gate, so any resistance between them and the fingers lets the fingers' junction and overlap capacitances couple lgmid to lgsrc, across Rf. The rail bus meets the straps of Mp1 and of the bypass through via fields, each NMOS source strip has its own via into the shield, and the source strip of Mng and Mbg has a second via. The core keeps its size and every pin other than tia and fb keeps its place (doc/rx_core_pins.md).
+
+### Resistance of the loop
+
+The table gives a nodal solution of the resistor network that the resistance extraction writes, at ss_cold, between the same points on the former and the present drawing. The gate taps are the two vias on the NMOS gate bar.
+
+| between | former drawing | now |
+|---|---|---|
+| drains of the input stage and the tia pin | 20.0 ohm | 3.8 ohm |
+| fb pin and Rf_lg1's head | 21.3 ohm | 1.7 ohm |
+| Rf_lg1's head and the switch's fingers (lgmid) | 11.0 ohm | 4.8 ohm |
+| Rf_lg2's head and the switch's fingers (lgsrc) | 7.5 ohm | 2.5 ohm |
+| Rf_lg2's head and the gate taps (iin) | 15.8 ohm | 4.1 ohm |
+| loop, sum of the five above | 75.6 ohm | 16.9 ohm |
+| fb pin and Rf's head | 29.8 ohm | 3.3 ohm |
+| switch's fingers and Mbg, in the well | 2.0 kOhm | 160 ohm |
+| switch's gates and its driver | 414 ohm | 171 ohm |
+| Mp1's sources and the bypass, on rail | 16.5 ohm | 12.2 ohm |
+
+Most of what is left lies in Magic's model of the devices, not in wires. Every source or drain strip reaches its metal through its diffusion contacts (185 ohm a contact on n+ and 585 ohm on p+ in Magic's technology file), which Magic lumps at the far end of the strip from its strap, giving about 12 ohm a switch strip, 19 ohm an NMOS strip and 40 ohm an Mp1 strip. A res_high_po is joined at the edge of its body at its bottom head but at the middle of its top head, which leaves about 2.6 ohm more at Rf_lg1's lgmid end and at Rf_lg2's iin end. Magic also puts the bodies of all 20 fingers of the switch on one node in the middle of the last finger and takes the well as one sheet from that node to the taps, by height alone. It therefore overstates the well's resistance with the former single tap, and the gain from the three taps is smaller in silicon than the table shows.
+
+### Rows with resistance extracted
+
+`make rc` ran ac and pulse_lg at the five locked corners (benches/rc.toml, the core extracted with resistance). The former drawing's figures come from the same benches on the GDS that layout/rx_core.py drew at commit c35daa3. The capacitance-only figures come from `signoff sim signoff/rx_channel.toml ac --corner CORNER` on the present drawing.
+
+| corner | low gain, capacitance only | low gain, resistance, former | low gain, resistance, now | high-gain bandwidth, capacitance only | high-gain bandwidth, resistance, former | high-gain bandwidth, resistance, now |
+|---|---|---|---|---|---|---|
+| tt | 45.43 dBOhm | 47.61 dBOhm | 45.68 dBOhm | 439.3 MHz | 411.0 MHz | 429.9 MHz |
+| ss_cold | 47.69 dBOhm | 49.71 dBOhm | 47.91 dBOhm | 408.5 MHz | 377.3 MHz | 394.4 MHz |
+| ss_hot | 47.08 dBOhm | 49.00 dBOhm | 47.31 dBOhm | 375.3 MHz | 349.6 MHz | 364.7 MHz |
+| ff_cold | 44.10 dBOhm | 46.53 dBOhm | 44.40 dBOhm | 458.5 MHz | 444.9 MHz | 460.5 MHz |
+| ff_hot | 42.53 dBOhm | 44.96 dBOhm | 42.79 dBOhm | 407.3 MHz | 392.1 MHz | 404.8 MHz |
+
+The low-gain transimpedance with resistance now reads 0.2 to 0.3 dB above the capacitance-only figure, against 1.9 to 2.4 dB before. The high-gain bandwidth with resistance lies 2.1 % below the capacitance-only figure at tt, 3.5 % at ss_cold, 2.8 % at ss_hot and 0.6 % at ff_hot. Copies of the tt netlist with one group of resistors shorted at a time put most of the rest in the substrate (8.6 MHz with all of vss shorted, 3.9 MHz of it around Mng and Mbg, whose shared 1 um source strip has about 100 ohm of contact), in the well (2.0 MHz) and in the switch's gate (2.2 MHz). At fs_cold, the crossed corner at which the low-gain pfet carries the branch, the low-gain transimpedance with resistance reads 48.00 dBOhm against 49.70 dBOhm for the former drawing (benches/rc.toml ac, with that corner added in a scratch configuration that is not kept).
+
+The 500 uA low-gain pulse with resistance reads -1.51, -13.55, -5.03, +0.10 and +0.13 % at tt, ss_cold, ss_hot, ff_cold and ff_hot. At ss_cold the former drawing read -12.55 % with resistance and the present one -12.35 % on the capacitance-only extraction. The loop's own wiring raised Rf_eff and hid part of the compression that the resistance of Mp1's source path (rail and vdd) adds in low gain. In copies of the ss_cold netlist taken before the rail's via fields, shorting iin, lgmid, lgsrc or fb moved the figure further from zero (to -14.11 % with iin), and shorting rail or vdd moved it 1.1 or 0.8 points towards zero. The via fields on the rail bus then took it from -13.75 to -13.55 %. The row's bound of 15 % holds at every corner.
+
+### Capacitance only
+
+The sign-off extraction carries no resistance, so there the changes only add capacitance. In that extraction iin to tia rose from 2.91 to 3.28 fF and fb to iin from 0.005 to 0.23 fF, both of which sit across Rf because fb is tia in the channel. lgmid to lgsrc stayed at 36.8 fF (36.9 fF before). A copy of an intermediate drawing's netlist at tt without its 3.7 fF from iin to tia read 446.8 against 437.9 MHz, so each fF there costs about 2.4 MHz. This is why the tia riser keeps off the li joins of the gate bars, the iin plate stays below the PMOS row and the fb band jogs over Mp1. The capacitance-only figures are:
+
+| corner | high-gain transimpedance | high-gain bandwidth | low-gain transimpedance |
+|---|---|---|---|
+| tt | 74.92 dBOhm | 439.3 MHz (440.7 MHz before) | 45.43 dBOhm |
+| ss_hot | 76.30 dBOhm | 375.3 MHz (376.8 MHz before) | 47.08 dBOhm |
+| ff_hot | 72.27 dBOhm | 407.3 MHz (408.5 MHz before) | 42.53 dBOhm |
+
+`signoff sim benches/characterisation.toml psrr --corner CORNER`, run one corner at a time, reads a worst supply rejection of 29.9, 34.1, 24.4, 36.9 and 38.4 uA/V at tt, ss_cold, ss_hot, ff_cold and ff_hot, within 0.5 uA/V of the figures before. `signoff sim signoff/rx_channel.toml pulse_lg --corner ss_cold` reads -12.35 %.
+
+### Failures met
+
+- LVS: a first fb band along the top of Mp1's well tap across the whole stage shorted fb to gain_hi's met4 drop. The band now jogs up only over Mp1.
+- Taps beside the NMOS row: p taps at both ends of the row, meant to hold the body of Mn2 and Mn3, failed DRC and did not move the bandwidth with resistance (420.51 against 420.55 MHz at tt), so they were not kept.
+
+### Runs
+
+`signoff run signoff/rx_core.toml` ends SIGNOFF PASS, with core_converter_pole at 0.746 MHz at ff_cold (0.437 to 0.746 MHz) and the planted Rs fault caught at 1.469 MHz. The whole channel sign-off, the crossed corners other than fs_cold, and the mirrored arrays of the abutment check were not run. The tia and fb pins reach the left edge, as iin does, so two cores mirrored about that edge join all three. The nodal solutions and the shorted copies of netlists used scripts outside the project, which are not kept.
