@@ -26,7 +26,7 @@ xmp4 tia vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8
 xrf fb iin vss sky130_fd_pr__res_high_po w=2 l=14.15
 
 * Add the low-gain path
-* Rf_lg and the closed switch bring Rf_eff to 210 to 315 ohm, (gm1 + gm2) Rf_eff 2.3 to 3.8
+* Rf_lg and the closed switch bring Rf_eff to 207 to 306 ohm, (gm1 + gm2) Rf_eff 2.2 to 3.6 (model bench)
 xrflg1 fb lgmid vss sky130_fd_pr__res_high_po w=6 l=1.775
 xrflg2 lgsrc iin vss sky130_fd_pr__res_high_po w=6 l=0.56
 * The switch sits between the two parts of Rf_lg. The 100 ohm part on the iin side lifts its source
@@ -40,7 +40,7 @@ xmsw lgmid swgate lgsrc swbody sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20
 * (195 ohm, low-gain transimpedance 51.2 dBOhm), while the fast pfet sees 0.93 V of Vsg there.
 * Its well sits on the quiet rail, above both ends.
 xmswp lgmid gain_hi lgsrc rail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10
-+ ad=14.5 as=17.4 pd=102.9 ps=123.48 $ about 90 ohm at fs_cold, 47.9 dBOhm there
++ ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 92 ohm at fs_cold, where the nfet reads 164 ohm
 
 * Switch the well
 * Tie the well to vss while the switch is open, so that its junctions load ground instead of
