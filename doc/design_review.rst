@@ -18,19 +18,19 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - serious
      - Cc couples tia to inp, and Rb biases both pair inputs from vcm, the Vgs of a replica at the pair's density plus an IR drop, so the trip point no longer sets the tail.
      - idle at every corner (tail_v, tia_v, vcm_v); mismatch at ss_cold and ss_hot.
-     - Met on the extracted core. tail_v is 0.32 V at ss_cold and 0.38 V at tt, and tia_v is 0.88 V and vcm_v 1.08 V at ss_cold. Mismatch keeps 30 of 30 samples at both slow corners.
+     - Met on the extracted core. tail_v is 0.31 V at ss_cold and 0.38 V at tt, and tia_v is 0.88 V and vcm_v 1.07 V at ss_cold. Mismatch keeps 30 of 30 samples at both slow corners.
    * - DR-2
      - Low gain taken as Rf alone. With Rf_eff near 100 ohm, Tz = (1 - gm Rf)/(gm + 1/Rout) changes sign between corners, and the 500 uA pulse starts with the wrong sign.
      - serious
      - Low gain is budgeted with the full expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted in low gain.
      - ac at every corner (tz_lg_dbohm, gain_step_db, peaking_lg_db); pulse_lg at every corner.
-     - Met on the extracted core. tz_lg_dbohm is 42.7 to 48.0, gain_step_db 28.3 or more, peaking_lg_db 0.05 or less, and the pulse peak error -12.3 % at ss_cold and within 4.1 % elsewhere. A design-time operating-point run on the schematic, not kept in the project, gave (gm1 + gm2) Rf_eff of 2.3 at ss_cold and 2.6 at ss_hot.
+     - Met on the extracted core. tz_lg_dbohm is 42.5 to 47.7, gain_step_db 29.1 or more, peaking_lg_db 0.053 or less, and the pulse peak error -12.4 % at ss_cold and within 4.4 % elsewhere. The model bench prints (gm1 + gm2) Rf_eff from the input stage's operating point: 2.20 at ss_cold, 2.50 at ss_hot and 2.90 to 3.62 at the other corners, with Rf_eff of 207 to 306 ohm. With the core's wire resistance extracted (``make rc``) tz_lg_dbohm reads 0.2 to 0.3 dB higher, 47.9 at ss_cold.
    * - DR-3
      - A mid-rail switch with its body at vss has kilohms of Ron at ss_cold, and one sized for 10 ohm puts 0.2 to 0.5 pF on in and tia.
      - serious
      - One nfet_01v8_lvt in an isolated p-well over deep n-well. Its well is tied to its source while closed and to vss while open, and its Ron counts in Rf_eff.
      - ac and loop in both gains at every corner; ``make switch-load``; pulse_lg at ss_cold and ff_hot.
-     - Partly met. On the extracted core, phase margin is 72.4 deg or more in high gain and 71.6 deg or more in low gain, and pulse_lg reads -12.3 % at ss_cold and 0.41 % at ff_hot. ``make switch-load`` can compare only schematics, because the drawn core has no variant without its switch. On the schematic without wire loads it reads 591.9 MHz with the switch and 561.0 MHz without it at tt, so the switch raises the bandwidth by 5.5 %, outside the 5 % band. The target records this as a miss.
+     - Partly met. On the extracted core, phase margin is 66.5 deg or more in high gain and 67.6 deg or more in low gain, and pulse_lg reads -12.4 % at ss_cold and 0.43 % at ff_hot. At fs, 1.62 V, -40 C, a crossed corner, the switch alone had 195 ohm and the low-gain rows failed, so a pfet now sits beside it. ``make switch-load`` can compare only schematics, because the drawn core has no variant without its switch devices. It reads 570.5 MHz with them and 540.4 MHz without them at tt, so the switch devices raise the bandwidth by 5.6 %, outside the 5 % band. The target records this as a miss.
    * - DR-4
      - inoise_total divides by Tz(f) at each frequency and reads 207 nA at tt against about 102 nA by the specification's definition.
      - serious
@@ -42,7 +42,7 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - minor
      - Rf of 2.5 kOhm, with the gain stage raised to 3.2 at tt.
      - ac at ff_cold and ff_hot.
-     - Met on the extracted core. tz_hg_dbohm is 73.4 at ff_cold and 72.4 at ff_hot.
+     - Met on the extracted core. tz_hg_dbohm is 73.2 at ff_cold and 72.3 at ff_hot.
    * - DR-6
      - Rg, Mp4's channel noise and Mp1's 0.2 pF were left out of the noise and capacitance budgets, so the total is 110 to 125 nA, not 100.
      - minor
@@ -54,7 +54,7 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - minor
      - The pair runs at W/L of 20, with gm/Id near 10 at ss_cold.
      - pulse_hg at 50 uA at ss_cold; the model's dynamic range.
-     - Met. On the extracted core ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=2u,50u`` gives 7.39 mV/uA at 2 uA and 6.89 mV/uA at 50 uA, 6.8 % of compression (7.4 % on the schematic with its former wire loads). The model's dynamic range is 13,686 or more at every corner (13,686 at ss_hot, 16,886 at ss_cold, bench model of ``signoff run signoff/rx_channel.toml``), against 3,100 in the failing case. Its 10 % error current is 66.7 uA at ss_cold, and ``make linearity`` reads 67.5 uA there on the extracted core.
+     - Met. On the extracted core ``signoff sim signoff/rx_channel.toml pulse_hg --corner ss_cold --at iamp=2u,50u`` gives 7.51 mV/uA at 2 uA and 7.09 mV/uA at 50 uA, 5.6 % of compression. The model's dynamic range is 18,969 or more at every corner (18,969 at ss_hot, 20,507 at ss_cold, bench model of ``signoff run signoff/rx_channel.toml``), against 3,100 in the failing case. Its 10 % error current is 77.4 uA at ss_cold.
 
 Second review: supply rejection, AGC loop and array
 ---------------------------------------------------
@@ -76,7 +76,7 @@ The plan's later part (supply rejection, the automatic gain control loop and the
      - serious
      - Mp1 alone on a local rail behind a series resistor and MOS capacitance, 0.3 of Cs returned to that rail, Mp4 kept on vdd, and the switch's deep n-well ring on the rail.
      - psrr from 1 MHz to 1 GHz at every corner on the extracted core (row supply_rejection of ``signoff run signoff/rx_channel.toml``); noise within 5 % of the channel before the change.
-     - DR8_STATUS
+     - Met on the extracted core (``signoff run signoff/rx_channel.toml``, row supply_rejection). The worst input-referred ripple from 1 MHz to 1 GHz is 29.9, 34.1, 24.4, 36.9 and 38.4 uA/V at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 306, 223, 203, 392 and 375 uA/V before. Noise moved by -2.7 % to +0.8 % (141.1 nA at tt, 183.0 nA at ff_hot). The filter's 100 ohm took the 500 uA low-gain pulse to -15.0 % at ss_cold on the schematic, so a pfet shorts it in low gain.
    * - DR-9
      - A 1.1 mA echo with 0.5 ns edges passes 50 dBOhm times its current within 0.5 ns, before any AGC branch can conduct, so a range bound judged on that echo fails.
      - serious
