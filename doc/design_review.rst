@@ -48,7 +48,7 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - minor
      - Noise and input capacitance are budgeted part by part.
      - Per-device .noise breakdown at tt and ss_hot, each line within 20 % of its budget (``make noise-breakdown``, on the schematic).
-     - Not met. At tt and ss_hot on the schematic the lines read Rf 65.4 and 62.6 nA (budget 55), Mp1, Mn2, Mn3 and Mp4 78.3 and 82.9 nA (55), Rg 37.5 and 37.9 nA (40), gain stage 94.0 and 86.7 nA (80), followers 27.5 and 24.7 nA (20), and Rb and Rs 25.4 and 20.2 nA (25). Rf, Rg, the gain stage, and Rb and Rs are within 20 % at both corners. The input devices (+42 % and +51 %, mostly Mn2 and Mn3) and the followers (+37 % and +24 %) are not. Unbudgeted lines add 27.7 nA at tt (bias 11.8, the low-gain switch's drivers and Rf_lg 16.4, the fixture's 20 ohm 18.9). The lines add up to 151.0 nA at tt and 146.5 nA at ss_hot, equal to the noise bench on the schematic. With the extracted core the total is 142 nA at tt and 182 nA at ff_hot, above the plan's 125 nA budget and under the 250 nA limit. No run checks the input capacitance budget.
+     - Not met. At tt and ss_hot on the schematic (``make noise-breakdown``) the lines read Rf 64.6 and 61.6 nA (budget 55), Mp1, Mn2, Mn3 and Mp4 81.7 and 84.2 nA (55), Rg 38.1 and 37.8 nA (40), gain stage 91.9 and 85.1 nA (80), followers 17.8 and 18.3 nA (20), and Rb and Rs 25.4 and 20.2 nA (25). Every line but the input devices (+49 % and +53 %, mostly Mn2 and Mn3) is within 20 % at both corners. Unbudgeted lines add about 27 nA at tt (bias 11.4, the low-gain switch's drivers and Rf_lg 17.1, the fixture's 20 ohm 18.0, the rail's filter 1.5). The lines add up to 149.9 nA at tt and 144.8 nA at ss_hot, equal to the noise bench on the schematic. With the extracted core the total is 141.1 nA at tt and 183.0 nA at ff_hot, above the plan's 125 nA budget and under the 250 nA limit. No run checks the input capacitance budget.
    * - DR-7
      - A weak-inversion pair compresses by 10 % at 13 uA in high gain at ss_cold, which would cut the dynamic range to about 3,100.
      - minor
