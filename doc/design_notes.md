@@ -409,22 +409,7 @@ The locked corners pair ss with 1.62 V and high resistors, and ff with 1.98 V an
 | fs_cold | fs | 1.62 V | -40 C | typical |
 | fs_hot | fs | 1.62 V | 85 C | typical |
 
-The figures below come from one run of `make crossed` on the extracted core, after the driver and bias changes above.
-
-| corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | 77.80 | 417.7 | 48.62 | 29.18 | -3.3 % | 81.9, 69.8 | 3.99 | 0.325 | 5.70 | 144.9 |
-| ff_hot_1v62 | 72.27 | 429.2 | 42.70 | 29.57 | -0.9 % | 93.0, 83.1 | 3.98 | 0.424 | 6.04 | 107.4 |
-| ff_cold_rc_high | 77.13 | 340.3 | 48.11 | 29.02 | -3.2 % | 91.5, 76.4 | 3.99 | 0.305 | 3.99 | 134.1 |
-| ff_hot_rc_high | 76.38 | 298.7 | 47.09 | 29.30 | -1.5 % | 94.4, 80.6 | 3.99 | 0.414 | 5.01 | 138.2 |
-| ss_cold_rc_low | 73.47 | 589.2 | 45.02 | 28.45 | -13.0 % | 72.4, 75.2 | 3.94 | 0.323 | 3.78 | 95.4 |
-| ss_hot_rc_low | 72.36 | 535.0 | 43.84 | 28.52 | -4.7 % | 79.8, 74.4 | 3.95 | 0.421 | 5.17 | 66.6 |
-| sf_cold | 75.54 | 490.6 | 45.03 | 30.52 | -7.9 % | 75.1, 76.3 | 3.97 | 0.310 | 3.24 | 112.1 |
-| sf_hot | 74.83 | 446.2 | 44.85 | 29.98 | -3.1 % | 80.6, 75.4 | 3.97 | 0.416 | 4.59 | 120.1 |
-| fs_cold | 75.66 | 466.2 | **51.17** | 24.49 | **+19.8 %** | 83.1, 72.6 | 3.97 | 0.315 | 4.06 | 128.1 |
-| fs_hot | 74.70 | 408.6 | 47.81 | 26.89 | -0.4 % | 88.9, 74.8 | 3.97 | 0.419 | 5.28 | 106.7 |
-
-Every corner met every other row: peaking stayed at 0.08 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. signoff sim printed three rows as missed.
+The first run of `make crossed`, on the extracted core after the driver and bias changes above and before the rail filter, missed three rows.
 
 | row | corner | figure | limit | cause |
 |---|---|---|---|---|
@@ -432,13 +417,32 @@ Every corner met every other row: peaking stayed at 0.08 dB or less, the convert
 | low_gain_pulse | fs_cold | +19.8 % | within 15 % | the same |
 | bandwidth_stretch | ff_hot_rc_high | 298.7 MHz | 300 or more, stretch | the wider followers, see below |
 
+The table below comes from the last run of `make crossed`, on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop).
+
+| corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 77.51 | 414.2 | 48.29 | 29.23 | -3.1 % | 73.9, 63.9 | 3.97 | 0.325 | 5.04 | 144.9 |
+| ff_hot_1v62 | 71.91 | 417.1 | 42.13 | 29.78 | -1.0 % | 87.6, 79.0 | 3.97 | 0.424 | 5.68 | 107.4 |
+| ff_cold_rc_high | 76.86 | 341.0 | 47.75 | 29.11 | -3.0 % | 84.7, 70.2 | 3.99 | 0.305 | 3.57 | 134.1 |
+| ff_hot_rc_high | 76.10 | 295.1 | 46.65 | 29.45 | -1.5 % | 88.7, 75.9 | 3.99 | 0.414 | 4.55 | 138.2 |
+| ss_cold_rc_low | 73.10 | 545.6 | 43.97 | 29.13 | -12.1 % | 66.6, 71.2 | 3.92 | 0.323 | 3.75 | 95.4 |
+| ss_hot_rc_low | 71.99 | 502.2 | 42.80 | 29.19 | -4.2 % | 72.6, 70.9 | 3.93 | 0.421 | 5.06 | 66.6 |
+| sf_cold | 75.21 | 467.8 | 44.66 | 30.55 | -8.4 % | 69.2, 71.9 | 3.95 | 0.310 | 3.17 | 112.1 |
+| sf_hot | 74.49 | 429.2 | 44.44 | 30.06 | -3.3 % | 73.8, 71.6 | 3.95 | 0.416 | 4.40 | 120.1 |
+| fs_cold | 75.33 | 450.3 | 47.57 | 27.76 | -3.7 % | 76.2, 66.5 | 3.96 | 0.315 | 3.83 | 128.1 |
+| fs_hot | 74.36 | 394.6 | 45.92 | 28.44 | -2.7 % | 81.8, 69.8 | 3.96 | 0.419 | 4.96 | 106.7 |
+
+Every corner met every binding row and device_margin. High-gain peaking stayed at 0.23 dB or less (ss_cold_rc_low), low-gain peaking at 0.05 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. signoff sim printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high. signoff/pending lists it.
+
 ### Low-gain switch at fs_cold
 
-In the kit's fs corner the NMOS devices are slow and the PMOS devices fast (Mn2's Vth reads 0.80 V and Mp1's 0.31 V at -40 C, against 0.78 and 0.59 V at ss_cold), so tia idles at 0.93 V on a 1.62 V supply. The low-gain switch takes its source from near tia and its gate from vdd, so its Vgs is 0.690 V against a Vth of 0.705 V, and its 20 fingers give 195 Ohm together, against 10 to 12 Ohm at tt and sf_cold and 53 Ohm at ss_cold (gds from copies of the op deck in low gain, not kept). Ron adds to the low-gain branch of Rf_eff, so the low-gain transimpedance rises and the 500 uA pulse drives Ron through a range where it changes with the signal. A copy of the project from before the driver change read the same misses (50.88 dBOhm and +19.4 %), so they come from the input stage and not from this work. A switch that conducts at this skew belongs in vcf_tia, for example a PMOS in parallel with the NMOS switch, which would see a Vsg of about 0.93 V here and is the fast device at this skew. Both misses are listed in signoff/pending until vcf_tia is changed.
+In the kit's fs corner the NMOS devices are slow and the PMOS devices fast (Mn2's Vth reads 0.80 V and Mp1's 0.31 V at -40 C, against 0.78 and 0.59 V at ss_cold), so tia idles at 0.93 V on a 1.62 V supply. The low-gain switch takes its source from near tia and its gate from vdd, so its Vgs is 0.690 V against a Vth of 0.705 V, and its 20 fingers give 195 Ohm together, against 10 to 12 Ohm at tt and sf_cold and 53 Ohm at ss_cold (gds from copies of the op deck in low gain, not kept). Ron adds to the low-gain branch of Rf_eff, so the low-gain transimpedance rises and the 500 uA pulse drives Ron through a range where it changes with the signal. A copy of the project from before the driver change read the same misses (50.88 dBOhm and +19.4 %), so they came from the input stage.
+
+The fix is xmswp, a pfet_01v8_lvt of W 100 um and L 0.35 um beside the nfet, closed by gain_hi low, with its well on Mp1's quiet rail. At this skew it is the fast device and sees about 0.93 V of Vsg. On the schematic (`signoff sim benches/crossed.toml ac --corner fs_cold --schematic` and pulse_lg) it took the low-gain transimpedance at fs_cold from 50.61 to 47.91 dBOhm with W 100 um, or 47.13 dBOhm with W 200 um, and the 500 uA pulse from +16.9 % to -3.9 %. A device listing of a schematic copy in low gain (not kept) read 92 ohm for the pfet and 164 ohm for the nfet there. The pfet cost 0.9 % of high-gain bandwidth at tt and 1.5 % at ss_hot on the schematic, and 0.7 % of noise. Every locked corner kept its low-gain rows. On the extracted core the table above reads 47.57 dBOhm and -3.7 % at fs_cold.
 
 ### Bandwidth at ff_hot_rc_high
 
-High resistors at ff and 85 C with a 1.62 V supply give the lowest high-gain bandwidth of all the corners run, 298.7 MHz. The copy of the project before the driver change read 307.6 MHz there, so the wider followers cost the stretch row its 300 MHz at this corner. The binding 200 MHz row holds with a third to spare, and stretch rows gate nothing. The device-margin goal at the crossed corners needs the wider followers, so they stay.
+High resistors at ff and 85 C with a 1.62 V supply give the lowest high-gain bandwidth of all the corners run. The copy of the project before the driver change read 307.6 MHz there and the first run 298.7 MHz, so the wider followers cost the stretch row its 300 MHz at this corner, and the extracted pfet's strips and the filter took it to 295.1 MHz. The binding 200 MHz row holds with nearly half to spare, and stretch rows gate nothing. The device-margin goal at the crossed corners needs the wider followers, so they stay.
 
 ## Layout with the rail filter
 
