@@ -612,7 +612,15 @@ Both lift the model's bandwidth. Put in by hand at tt, they moved the model's st
 
 ### Former drawing
 
-The GDS of this work is the former drawing, with Mp1 on vdd and only the ports labelled, so Magic names the core's inner nets net_34_08_1_3 and the like. The model then fails at tt with "no role for a core nfet with its gate on xcore.net_3_22_13_56", as scripts/device_margins.py does on the op bench (`signoff sim signoff/rx_channel.toml op --corner tt`). The model reads an extraction only if its inner nets carry their schematic names. In a copy of that extraction, with net_34_08_1_3, net_3_22_13_56, net_3_46_3_4, net_3_3_4 and well_2_2_2_4 renamed to xtia_gate3, xtia_swgate, xtia_lgmid, xtia_lgsrc and xtia_swbody, the bench run by hand at tt read a tz_error_db of +0.016 dB and a bw_error_pct of +1.1 % (455.1 MHz against 450.2 MHz), with the stage at 664.8 MHz against the core's 642.3 MHz. That run read the core from its 50 MOS fingers and 123 wiring capacitors. The extraction of the new drawing has not been run.
+The GDS of this work is the former drawing, with Mp1 on vdd and only the ports labelled, so Magic names the core's inner nets net_34_08_1_3 and the like. The model then fails at tt with "no role for a core nfet with its gate on xcore.net_3_22_13_56", as scripts/device_margins.py does on the op bench (`signoff sim signoff/rx_channel.toml op --corner tt`). The model reads an extraction only if its inner nets carry their schematic names. In a copy of that extraction, with net_34_08_1_3, net_3_22_13_56, net_3_46_3_4, net_3_3_4 and well_2_2_2_4 renamed to xtia_gate3, xtia_swgate, xtia_lgmid, xtia_lgsrc and xtia_swbody, the bench run by hand at tt read a tz_error_db of +0.016 dB and a bw_error_pct of +1.1 % (455.1 MHz against 450.2 MHz), with the stage at 664.8 MHz against the core's 642.3 MHz. That run read the core from its 50 MOS fingers and 123 wiring capacitors. The present drawing labels its inner nets, and on its extraction `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) reads the figures below from the model bench.
+
+| corner | tz_error_db (dB) | bw_error_pct (%) | stage against core (%) | gm12_rf_eff_lg | Rf_eff, low gain (ohm) | dynamic range |
+|---|---|---|---|---|---|---|
+| tt | +0.017 | +0.69 | +2.28 | 2.90 | 249 | 24,436 |
+| ss_cold | +0.020 | +1.67 | +1.67 | 2.20 | 302 | 20,507 |
+| ss_hot | +0.019 | +1.24 | +1.86 | 2.50 | 306 | 18,969 |
+| ff_cold | +0.014 | -0.55 | +1.47 | 3.62 | 207 | 22,714 |
+| ff_hot | +0.016 | -0.32 | +1.30 | 2.90 | 217 | 29,741 |
 
 ### Planted fault
 
