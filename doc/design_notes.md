@@ -4,7 +4,7 @@ Each note records a design failure met while the channel was built and its core 
 
 ## Low-gain switch well bridged Rf
 
-With its p-well tied to its source in both states, the switch's drain junction sat across Rf while the switch was open. The input stage alone lost half its high-gain bandwidth (1.04 GHz without the switch, 0.54 GHz with it, tt, plain ngspice on vcf_tia with an ideal bias). The well is now tied to its source only while the switch is closed and to vss while it is open, through two small switches. `make switch-load` now reads 2.8 % of high-gain bandwidth lost at the channel level.
+With its p-well tied to its source in both states, the switch's drain junction sat across Rf while the switch was open. The input stage alone lost half its high-gain bandwidth (1.04 GHz without the switch, 0.54 GHz with it, tt, plain ngspice on vcf_tia with an ideal bias). The well is now tied to its source only while the switch is closed and to vss while it is open, through two small switches. At the channel level `make switch-load` read 2.8 % of high-gain bandwidth lost with the estimated wire loads of that time. Without them the switch devices now raise the bandwidth by 5.6 % (see "Switch loading on the schematic").
 
 ## Kit model of the deep n-well junction
 
@@ -82,7 +82,7 @@ Every row met on the schematic stayed met with the extracted core in place (`sig
 
 ## Switch loading on the schematic
 
-`make switch-load` compares the high-gain bandwidth with and without the low-gain switch. The drawn core has no variant without its switch, so both runs now take the schematic. Without the estimated wire loads the switch raises the bandwidth instead of lowering it: 591.9 MHz with it against 561.0 MHz without it at tt, a change of 5.5 %. The target fails its 5 % band on the side of a gain. A likely cause is that the switch's junctions add capacitance at iin (through the 100 ohm part of Rf_lg) and at tia, which raises the input stage's Q enough to offset the roll-off of the later poles, but no run has confirmed it. The band is left as it is, and the result stands as a recorded miss.
+`make switch-load` compares the high-gain bandwidth with and without the low-gain switch. The drawn core has no variant without its switch, so both runs now take the schematic. Without the estimated wire loads the switch raises the bandwidth instead of lowering it: 591.9 MHz with it against 561.0 MHz without it at tt, a change of 5.5 %. The target fails its 5 % band on the side of a gain. A likely cause is that the switch's junctions add capacitance at iin (through the 100 ohm part of Rf_lg) and at tia, which raises the input stage's Q enough to offset the roll-off of the later poles, but no run has confirmed it. The band is left as it is, and the result stands as a recorded miss. With the rail filter, the lvt followers and the pfet beside the switch, the variant leaves out both switch devices, and `make switch-load` reads 570.5 MHz with them against 540.4 MHz without them at tt, a change of 5.6 %.
 
 ## Model
 
