@@ -6,7 +6,7 @@ vgain gainsrc 0 {vdd}
 xdut iin outp outn gain_hi vdd 0 rx_channel
 
 .control
-save vdd vdd#branch iin outp outn xdut.tia xdut.vcm xdut.xgain.tail
+save vdd vdd#branch iin outp outn xdut.tia xdut.vcm xdut.xgain.tailp
 
 * settle with no light
 tran 2n 3u 0 10n
@@ -14,7 +14,7 @@ tran 2n 3u 0 10n
 * read the last point
 let last = length(time) - 1
 let power_mw = -v(vdd)[last] * i(vdd)[last] * 1e3
-let tail_v = v(xdut.xgain.tail)[last]
+let tail_v = v(xdut.xgain.tailp)[last]
 let tia_v = v(xdut.tia)[last]
 let vcm_v = v(xdut.vcm)[last]
 echo "power_mw = $&power_mw"

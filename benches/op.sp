@@ -6,7 +6,7 @@ vgain gainsrc 0 {vdd}
 xdut iin outp outn gain_hi vdd 0 rx_channel
 
 .control
-save outp outn xdut.tia xdut.inp xdut.inn xdut.midp xdut.midn xdut.vbn xdut.vbp xdut.vcm xdut.xgain.tail
+save outp outn xdut.tia xdut.inp xdut.inn xdut.midp xdut.midn xdut.vbn xdut.vbp xdut.vcm xdut.xgain.tailp
 
 * settle with no light
 * An operating point that fails turns silently into a transient, so the levels come from the end of a transient.
@@ -16,7 +16,7 @@ tran 2n 3u 0 10n
 let last = length(time) - 1
 let late = time ge 2e-6
 let drift = 0
-foreach node outp outn xdut.tia xdut.inp xdut.inn xdut.midp xdut.midn xdut.vbn xdut.vbp xdut.vcm xdut.xgain.tail
+foreach node outp outn xdut.tia xdut.inp xdut.inn xdut.midp xdut.midn xdut.vbn xdut.vbp xdut.vcm xdut.xgain.tailp
   let moved = vecmax(abs(v($node) - v($node)[last]) * late)
   if moved > drift
     let drift = moved

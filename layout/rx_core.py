@@ -549,10 +549,11 @@ def draw_vcf_tia(layout, band):
     mp4_right = mos_row(pen, mp4_right_x, pmos_y, 7.5, 0.5, ["vbp", "vbp", "vbp", "vbp", "dummy"],
                         ["vdd", "tia", "vdd", "tia", "vdd", "vdd"], {"vbp": "top", "dummy": "bottom"}, "p")
 
-    # Rail bypass and switch gate driver above, in the vdd well
+    # Former rail bypass, held off, and the switch gate driver above, in the vdd well
+    # The bypass row stays because its strips carry vdd up from Mp4 and the rail bus across.
     xmbp_y = mp4_left["top"] + 1.05
-    xmbp = mos_row(pen, well_left + 0.3, xmbp_y, 5.0, 0.15, ["gain_hi"] * 40, ["vdd", "rail"] * 20 + ["vdd"],
-                   {"gain_hi": "top"}, "p")
+    xmbp = mos_row(pen, well_left + 0.3, xmbp_y, 5.0, 0.15, ["vdd"] * 40, ["vdd", "rail"] * 20 + ["vdd"],
+                   {"vdd": "top"}, "p")
     driver_p = mos_row(pen, xmbp["right"] + 0.5, xmbp["top"] - 2.0, 2.0, 0.15, ["gain_hi"], ["vdd", "swgate"],
                        {"gain_hi": "top"}, "p")
     pen.box("psdm", xmbp["right"], driver_p["bottom"] - 0.125, driver_p["left"], driver_p["top"] + 0.125)
@@ -590,6 +591,10 @@ def draw_vcf_tia(layout, band):
                 pen.box("met1", x - 0.13, vdd_bar[0], x + 0.13, xmbp_y)
     for x in strip_x(xmbp, "vdd") + strip_x(driver_p, "vdd"):
         pen.box("met1", x - 0.13, xmbp["top"], x + 0.13, HEIGHT - RAIL_HEIGHT + 0.1)
+    off_bar = xmbp["bars"]["vdd"]
+    for x in strip_x(xmbp, "vdd"):
+        if off_bar[0] < x < off_bar[1]:
+            pen.via(x, off_bar[2], "li", "met1")
 
     # Mp1's sources to its well tap
     for x in strip_x(mp1, "rail"):
@@ -599,7 +604,7 @@ def draw_vcf_tia(layout, band):
     rg = resistor(pen, snap(nmos["right"] + 1.6), resistor_y, 1.0, 0.75)
     rf = resistor(pen, vdd_well_right + 0.85, resistor_y, 2.0, 14.15)
     rflg2 = resistor(pen, rf["right"] + 0.84 + 0.2, resistor_y, 6.0, 0.56)
-    rflg1 = resistor(pen, rflg2["left"] + 0.2, rflg2["y2"] + 0.84 + 0.2, 6.0, 1.775)
+    rflg1 = resistor(pen, rflg2["left"] + 0.2, rflg2["y2"] + 0.84 + 0.2, 3.8, 1.775)
 
     # Switch in its deep n-well, with xrr1 and xrr2 above it
     block = switch_block(pen, rflg2["right"] + 0.5, bottom + 0.25)
@@ -786,9 +791,9 @@ def draw_vcf_tia(layout, band):
     pen.box("met2", vss_x - 0.16, band["wide_tap"] + 0.2, vss_x + 0.16, driver_n["bottom"] + 0.5)
     pen.via(vss_x, band["wide_tap"] + 0.2, "met1", "met2")
 
-    # Gain pin to the bypass, Mpg, Mng and Mbg
-    # The bypass and Mpg share one gate bar, which leaves past Mpg and drops to the route in met4.
-    gain_bar = xmbp["bars"]["gain_hi"]
+    # Gain pin to Mpg, Mng and Mbg
+    # Mpg's gate bar leaves on its right and drops to the route in met4.
+    gain_bar = driver_p["bars"]["gain_hi"]
     gain_x = snap(driver_p["right"] + 0.4)
     pen.box("li", gain_bar[0], gain_bar[2] - 0.085, gain_x + 0.085, gain_bar[2] + 0.085)
     pen.via(gain_x, gain_bar[2], "li", "met4")

@@ -30,7 +30,7 @@ def laplace(frequency):
 @dataclass
 class Rail:
     """Mp1's local rail: its resistance from vdd and its capacitance to ground."""
-    r: float  # the resistors, with the bypass in parallel when it conducts
+    r: float  # the filter resistors, with the held-off bypass in parallel
     c: float  # mostly the MOS capacitor's gate
 
     def impedance(self, frequency):

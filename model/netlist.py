@@ -10,8 +10,9 @@ CORE_ROLES = {
     ("gate3", "nfet"): ("Mn3", "feedforward"),
     ("vbp", "pfet"): ("Mp4", "feedforward source"),
 }
-# The low-gain switch, its two body switches and its gate driver are switches.
-CORE_SWITCHES = ("swgate", "gain_hi")
+# The low-gain switch, its two body switches and its gate driver are switches, and so is the
+# former rail bypass, held off by its gate on vdd.
+CORE_SWITCHES = ("swgate", "gain_hi", "vdd")
 
 
 class NetlistError(Exception):

@@ -18,7 +18,7 @@ SETTLED_MV = 1.0
 
 # devices outside the core keep their schematic names
 ROLES = {
-    "gain_stage": {"xm1": "pair", "xm2": "pair", "xm3": "tail"},
+    "gain_stage": {"xm1": "pair", "xm2": "pair", "xm3": "tail", "xm4": "tail"},
     "sf_driver": {"xm1": "follower", "xm2": "follower", "xm3": "sink", "xm4": "sink"},
     "beta_bias": {
         "xm1": "reference", "xm2": "reference", "xm1c": "cascode", "xm2c": "cascode",
@@ -30,8 +30,7 @@ ROLES = {
 # devices that are meant to leave saturation, with the reason
 EXCLUDED = {
     "gain_stage": {
-        "xm4": "low-gain shunt switch, off in high gain",
-        "xm5": "low-gain shunt switch, off in high gain",
+        "xm5": "degeneration switch, in triode in high gain",
     },
     # xm12 only lifts xm11's drain to about Mp4's, and its Vsg does that in triode too. It runs within
     # 25 mV of Vdsat at tt and in triode at the fast corners, so it is listed but not counted.
@@ -64,6 +63,8 @@ def classify(cells, cell, nets, name):
 
     # name the core's devices by their gate
     if block == "rx_core":
+        if named(gate, "vdd"):
+            return block, "Mbp", "", "former rail bypass, held off"
         for switch in CORE_SWITCHES:
             if named(gate, switch):
                 return block, "Msw, Mbs, Mbg, Mpg, Mng", "", "low-gain switch, its body switches and gate driver"

@@ -26,7 +26,7 @@ cloadn outn 0 120f
 op
 let midp_v = v(midp)
 let midn_v = v(midn)
-let tail_v = v(xgain.tail)
+let tail_v = v(xgain.tailp)
 echo "midp_v = $&midp_v"
 echo "midn_v = $&midn_v"
 echo "tail_v = $&tail_v"
