@@ -117,6 +117,13 @@ KNOWN = {
     "settle_big_first": {"settle": (6.5e-6 + 0.5e-6 / 3 - 1e-6, 0.002e-6)},
     # the last excursion (1.2 at 6.5 us) falls back through 1.02 at 6.5 + 0.5 (0.18 / 0.2) = 6.95 us
     "settle_small_first": {"settle": (5.95e-6, 0.002e-6)},
+    # 1 us RC from a step at 1 us into 1 V +- 10 mV: exp(-t / tau) = 0.01 at tau ln 100 = 4.605 us,
+    # plus half of the 1 ns edge; a 2 % band around the last point would give 3.912 us
+    "band_rc": {"settle": (1e-6 * math.log(100) + 0.5e-9, 0.005e-6)},
+    # 0.5 us RC into 1 V +- 2 mV: 0.5 us ln 500 = 3.107 us; the fall at 10 us lies after the window
+    "band_two_steps": {"settle": (0.5e-6 * math.log(500) + 0.5e-9, 0.005e-6)},
+    # at 12 us the step has long settled
+    "band_inside": {"settle": (0.0, 1e-12)},
     "overshoot_second_order": ringing(),
     # a settled RC neither overshoots nor dips below its base
     "overshoot_none": {"overshoot_pct": (0.0, 1e-4), "undershoot": (0.0, 1e-6)},
@@ -142,6 +149,7 @@ FAILING = {
     "peakerror_second_run": ["peak_error_pct"],
     "noisediv_no_tz": ["in_rms"],
     "settle_after_run": ["settle"],
+    "band_not_settled": ["settle"],
     "overshoot_no_signal": ["overshoot_pct", "undershoot"],
     "overshoot_no_level_time": ["overshoot_pct", "undershoot"],
     "overshoot_level_after_run": ["overshoot_pct", "undershoot"],

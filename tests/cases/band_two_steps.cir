@@ -1,0 +1,21 @@
+* Two RC steps, the second after the window
+vstep step 0 pwl(0 0 1u 0 1.001u 1 10u 1 10.001u 0.5 20u 0.5)
+* 0.5 us time constant
+rt step out 1k
+ct out 0 0.5n
+
+.control
+tran 2n 20u
+let meas_sig = v(out)
+let meas_t0 = 1e-6
+let meas_t1 = 9.5e-6
+let meas_final = 1
+let meas_band = 2e-3
+.endc
+
+.include $ROOT/benches/meas/band.inc
+
+.control
+echo "settle = $&meas_settle"
+.endc
+.end
