@@ -6,7 +6,7 @@ vgain gainsrc 0 {vdd}
 xdut iin outp outn gain_hi vdd 0 rx_channel
 
 .control
-save outp outn xdut.tia xdut.inp xdut.inn xdut.midp xdut.midn xdut.vbn xdut.vbp xdut.vcm xdut.xgain.tailp
+save vdd outp outn xdut.tia xdut.inp xdut.inn xdut.midp xdut.midn xdut.vbn xdut.vbp xdut.vcm xdut.xgain.tailp xdut.xcore.rail
 
 * settle with no light
 * An operating point that fails turns silently into a transient, so the levels come from the end of a transient.
@@ -30,6 +30,10 @@ let out_cm_v = (v(outp)[last] + v(outn)[last]) / 2
 let out_offset_mv = (v(outp)[last] - v(outn)[last]) * 1e3
 echo "out_cm_v = $&out_cm_v"
 echo "out_offset_mv = $&out_offset_mv"
+
+* read the drop across Mp1's rail filter
+let rail_drop_mv = (v(vdd)[last] - v(xdut.xcore.rail)[last]) * 1e3
+echo "rail_drop_mv = $&rail_drop_mv"
 
 * list every MOS device at the last point
 * altshow prints each device under its full name, where the table form cuts names at 20 characters.

@@ -133,7 +133,8 @@ def margins(folder):
         margin = (abs(values["vds"]) - abs(values["vdsat"])) * 1e3
         rows.append({"instance": name, "block": block, "device": device, "role": role,
                      "vds_v": abs(values["vds"]), "vdsat_v": abs(values["vdsat"]), "margin_mv": margin,
-                     "counted": reason is None, "reason": reason or ""})
+                     "counted": reason is None, "reason": reason or "",
+                     "id_a": abs(values["id"]) if "id" in values else None})
     rows.sort(key=lambda row: (not row["counted"], row["margin_mv"]))
     if not rows[0]["counted"]:
         raise MarginError("no device is meant to be saturated")
@@ -148,13 +149,24 @@ def swing(rows):
     return 2 * min(sinks)
 
 
+def mp1_current(rows):
+    """Return the current of Mp1's fingers together, in mA."""
+    fingers = [row for row in rows if row["block"] == "rx_core" and row["device"] == "Mp1"]
+    if not fingers:
+        raise MarginError("no finger of Mp1 in the listing")
+    if any(row["id_a"] is None for row in fingers):
+        raise MarginError("a finger of Mp1 has no id in the listing")
+    return sum(row["id_a"] for row in fingers) * 1e3
+
+
 def write_csv(rows, path):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         for row in rows:
             writer.writerow({**row, "vds_v": f"{row['vds_v']:.4f}", "vdsat_v": f"{row['vdsat_v']:.4f}",
-                             "margin_mv": f"{row['margin_mv']:.1f}", "counted": "yes" if row["counted"] else "no"})
+                             "margin_mv": f"{row['margin_mv']:.1f}", "counted": "yes" if row["counted"] else "no",
+                             "id_a": "" if row["id_a"] is None else f"{row['id_a']:.4g}"})
 
 
 def main(argv=None):
@@ -170,6 +182,7 @@ def main(argv=None):
     try:
         rows = margins(arguments.folder)
         output_swing = swing(rows)
+        current = mp1_current(rows)
     except (NetlistError, rundata.RunDataError) as error:
         print(f"Error: {error}")
         return 1
@@ -186,6 +199,7 @@ def main(argv=None):
     print(f"least margin: {least['instance']} ({least['block']} {least['device']}, {least['role']})")
     print(f"margin_mv = {least['margin_mv']:.1f}")
     print(f"swing_mv = {output_swing:.1f}")
+    print(f"mp1_ma = {current:.4g}")
     return 0
 
 

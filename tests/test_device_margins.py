@@ -35,6 +35,8 @@ def test_least_margin_known_answer(tmp_path, capsys, devices):
     assert status == 0
     assert "margin_mv = 42.0" in text
     assert "swing_mv = 84.0" in text
+    # two Mp1 fingers of 147.4 uA each
+    assert "mp1_ma = 0.2948" in text
     assert "least margin: m.xdut.xdrv.xm4.msky130_fd_pr__nfet_01v8 (sf_driver xm4, sink)" in text
 
 
@@ -51,7 +53,8 @@ def test_roles_and_exclusions(tmp_path):
     # switches, dummies and the start-up kick are listed, not counted
     assert not rows["xcore.x5"]["counted"] and rows["xcore.x5"]["device"] == "Msw, Mbs, Mbg, Mpg, Mng"
     assert not rows["xcore.x6"]["counted"] and rows["xcore.x6"]["device"] == "dummy"
-    assert not rows["xgain.xm4"]["counted"]
+    assert not rows["xgain.xm5"]["counted"]
+    assert not rows["xcore.x9"]["counted"] and rows["xcore.x9"]["device"] == "Mbp"
     assert not rows["xbias.xm7"]["counted"]
     assert sum(row["counted"] for row in rows.values()) == 14
 
@@ -68,8 +71,8 @@ def test_table_written(tmp_path, capsys):
     folder = run_folder(tmp_path, "devices_least_last.txt")
     assert device_margins.main([str(folder)]) == 0
     lines = (folder / "margins.csv").read_text().splitlines()
-    assert lines[0] == "instance,block,device,role,vds_v,vdsat_v,margin_mv,counted,reason"
-    assert lines[1] == "m.xdut.xdrv.xm4.msky130_fd_pr__nfet_01v8,sf_driver,xm4,sink,0.3270,0.2850,42.0,yes,"
+    assert lines[0] == "instance,block,device,role,vds_v,vdsat_v,margin_mv,counted,reason,id_a"
+    assert lines[1] == "m.xdut.xdrv.xm4.msky130_fd_pr__nfet_01v8,sf_driver,xm4,sink,0.3270,0.2850,42.0,yes,,0.0001474"
     assert len(lines) == 19
 
 

@@ -15,7 +15,7 @@ This IP is one receiver channel of a 16-channel analog front end for an automoti
 | vcf_tia | cells/vcf_tia.spice | inverter Mp1/Mn2 closed by Rf (2.5 kOhm), feedforward device Mn3 behind Rg, current source Mp4, low-gain switch in an isolated p-well |
 | s2d_lpf | cells/s2d_lpf.spice | Cc (two 22 um MIM plates) couples tia to inp, Rb (20 segments) biases inp from vcm, Rs (10 segments) and Cs low-pass inp to inn |
 | rx_core | cells/rx_core.spice, layout/rx_core.py | vcf_tia and s2d_lpf, the drawn block |
-| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair, with its loads shunted in low gain |
+| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair, degenerated in low gain |
 | sf_driver | cells/sf_driver.spice | NMOS source followers into the comparator's 100 fF per side |
 | beta_bias | cells/beta_bias.spice | beta-multiplier reference with start-up, giving vbn, vbp and vcm |
 | rx_channel | cells/rx_channel.spice, cells/rx_channel.sym | the top level, with estimated wire loads between blocks, and its xschem symbol |

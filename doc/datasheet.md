@@ -38,7 +38,7 @@ The drawn core, rx_core, carries every port on its boundary in met2, so that it 
 
 ## Gain modes
 
-gain_hi selects the gain before a measurement. In high gain the input stage is closed by Rf (2.5 kOhm) alone. In low gain an nfet_01v8_lvt switch in an isolated p-well and a pfet beside it put Rf_lg in parallel with Rf, two pfet switches shunt the gain-stage loads, and a pfet shorts the resistor of Mp1's supply filter.
+gain_hi selects the gain before a measurement. In high gain the input stage is closed by Rf (2.5 kOhm) alone. In low gain an nfet_01v8_lvt switch in an isolated p-well and a pfet beside it put Rf_lg in parallel with Rf, and a switch between the gain stage's two tails opens, so that a resistor between them degenerates the pair. Neither the supply filter of Mp1 nor the gain stage's loads change between the gains, so the idle levels of tia and of the outputs are the same in both.
 
 | gain_hi | mode | use |
 |---|---|---|
@@ -246,7 +246,12 @@ The return to high gain throws the larger glitch. Blank the comparator after eve
 
 ## Supply rejection
 
-The input stage's output follows vdd, because the trip point of an inverter moves with its supply. Mp1 therefore runs from a local rail behind a 100 ohm, 24 pF low-pass near 66 MHz, and 0.3 of Cs returns to that rail, so that inn carries the rail's ripple as tia does and it cancels in inp - inn below the filter's pole. Above the pole the filter holds the rail itself. In low gain a pfet shorts the filter's resistor, because the rejection is needed only in high gain.
+The input stage's output follows vdd, because the trip point of an inverter moves with its supply. Mp1 therefore runs from a local rail behind a 100 ohm, 24 pF low-pass near 66 MHz, and 0.3 of Cs returns to that rail, so that inn carries the rail's ripple as tia does and it cancels in inp - inn below the filter's pole. Above the pole the filter holds the rail itself. The rail keeps its filter in both gains, because a bypass that closed in low gain stepped the rail's level on every change of gain_hi and left a differential tail of several microseconds at the output.
+
+The rail sits below vdd by Mp1's current times the filter's resistance. That resistance also degenerates Mp1 below the filter's pole, which lowers gm1 and with it the input stage's loop gain. The table gives the rail's drop (op bench), the resistance and gm1 without and with the rail (model bench), Mp1's current as the drop over the resistance, and the high-gain phase margin (loop bench) and the 20 uA pulse's overshoot and undershoot (pulse_hg bench) that follow, all from the sign-off run on the extracted core. The slow corners pay the most in phase margin and overshoot. Before the filter the sign-off read 72.4 deg of high-gain phase margin at ss_cold, and the 20 uA pulse overshot by 4.8 % and undershot by 8.4 mV at most over the corners (`signoff run signoff/rx_channel.toml` at commit 905e22a, extracted core).
+
+<!-- begin filter-cost -->
+<!-- end filter-cost -->
 
 The psrr bench of the sign-off puts 1 V of AC on vdd with no light in high gain, sweeps 1 MHz to 1 GHz, and divides the differential output by the 20 MHz transimpedance, on the extracted core. This refers the ripple to the input as the noise row refers the output noise. The goal of the project's own is 60 uA/V or less at every corner. tia/vdd is the input stage's own supply gain, and the last column is the amplitude of a sine on vdd whose input-referred amplitude at the worst frequency equals the rms input noise.
 
@@ -353,7 +358,7 @@ The channel is ported from the VCF-TIA of "CMOS Integrated Circuits for Various 
 |---|---|
 | Mp1 is a pfet_01v8_lvt at L = 0.35 um, the shortest modelled | keeps Vsg overdrive at ss_cold and 1.62 V |
 | Cc couples tia to the pair, and Rb biases both pair inputs from vcm, a replica Vgs plus an IR drop | the review found no DC window between the inverter's trip point and the pair's tail, which fell under its 0.2 V limit at ss_cold |
-| low gain is budgeted with the full VCF expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted | the review found that Rf alone near 100 ohm made the low-gain transimpedance change sign between corners |
+| low gain is budgeted with the full VCF expression at Rf_eff of 270 to 389 ohm, and the gain-stage pair is degenerated | the review found that Rf alone near 100 ohm made the low-gain transimpedance change sign between corners |
 | two gains from one nfet switch in an isolated p-well over deep n-well, with a pfet beside it, in place of four NMOS switches with series resistors | the review found that a switch with its body at vss had kilohms of Ron at mid-rail at ss_cold, and that one sized for low Ron loaded iin and tia with too much capacitance; the pfet carries the low-gain path where the trip point sits high, at fs and 1.62 V; the automatic gain control loop comes later |
 | Mp1 runs from a filtered local rail, and 0.3 of Cs returns to that rail | the inverter's output follows its supply, and supply ripple up to 1 GHz reached the input at up to 392 uA/V; the second review found that neither the filter nor the Cs share reaches the project's 60 uA/V alone |
 | the noise bench divides rms output noise by the 20 MHz transimpedance | the review found that ngspice's input noise, which divides by the transimpedance at each frequency, would overstate the specification's figure |

@@ -90,7 +90,7 @@ The model in model/ takes every parameter from block runs at the corner (`signof
 
 - **Block runs without the kit's compatibility mode.** The first block decks ran ngspice with no start-up file, so the kit's hsa mode was off, and the channel deck read 74.71 dBOhm at tt against the ac bench's 75.00 dBOhm. The command now leaves ngspice to the start-up file that the sign-off command names in SPICE_USERINIT_DIR, and both read 75.00 dBOhm.
 - **Noise spectra not found.** `setplot noise1` failed in decks that ran AC analyses first, because ngspice numbers its plots across analyses. The decks now write the spectrum after `setplot previous`.
-- **Input-stage capacitances lumped wrongly.** The first input-stage model took all of the imaginary forward admittance as a Miller capacitance and put the whole of fb's capacitance on tia, and predicted 345 MHz of channel bandwidth at tt against 464 MHz. The core deck now also reads the reverse admittance from tia to iin (11.7 fF, the devices alone) and the transfer admittance from fb to iin. The latter shows 31 fF across Rf at 20 MHz, mostly the open low-gain switch and Rf's own spread capacitance, and the rest of the forward admittance is taken as a 5 ps lag of gm. The model then reads 457 MHz against 464 MHz. The input stage alone still reads 725 MHz on the model against 641 MHz on transistors at tt (a diagnostic run, not kept), because the capacitance across Rf grows to 47 fF at 1 GHz, which one lumped value cannot follow.
+- **Input-stage capacitances lumped wrongly.** The first input-stage model took all of the imaginary forward admittance as a Miller capacitance and put the whole of fb's capacitance on tia, and predicted 345 MHz of channel bandwidth at tt against 464 MHz. The core deck now also reads the reverse admittance from tia to iin (11.7 fF, the devices alone) and the transfer admittance from fb to iin. The latter shows 31 fF across Rf at 20 MHz, mostly the open low-gain switch and Rf's own spread capacitance, and the rest of the forward admittance is taken as a 5 ps lag of gm. The model then reads 457 MHz against 464 MHz. The input stage alone still read high on the model, because the capacitance across Rf grows with frequency and one lumped value cannot follow it. The model that replaced this one prints the stage's own figures (section "Input stage from its operating point").
 - **Converter low-pass taken as one pole.** The model read 0.36 dB high at tt. The pair's tail follows half of inp, so the Cgs of the inn device couples 4.4 % of inp onto inn above 30 MHz and the differential input loses that share. The low-pass now carries a feedthrough term, fitted to inn over inp at 1 and 20 MHz.
 
 ## Characterisation
@@ -230,7 +230,7 @@ Attempt 5 took pulse_lg to -14.96 % at ss_cold (limit 15 %), from -11.9 % withou
 
 ### Result
 
-The drawn core carries the filter (two res_high_po_5p73, 24 pF of nfet_01v8 capacitance), the rail bypass, the 0.3 share of Cs and the switch's deep n-well ring on the rail (sections "Layout with the rail filter", "Layout with the low-gain pfet" and "Layout with a short feedback loop" below). The table comes from the psrr bench of `signoff run signoff/rx_channel.toml`, which ended SIGNOFF PASS, on the extracted core, with the pfet beside the low-gain switch and the lvt followers in place. "Before" is the extracted channel of the start of this work, from `signoff sim benches/characterisation.toml psrr --corner CORNER` with the same deck. Noise is the same run's noise bench (row noise), against the extracted channel before the change.
+The drawn core carries the filter (two res_high_po_5p73, 24 pF of nfet_01v8 capacitance), the rail bypass (since held off, section "Gain pin's tail"), the 0.3 share of Cs and the switch's deep n-well ring on the rail (sections "Layout with the rail filter", "Layout with the low-gain pfet" and "Layout with a short feedback loop" below). The table comes from the psrr bench of `signoff run signoff/rx_channel.toml`, which ended SIGNOFF PASS, on the extracted core, with the pfet beside the low-gain switch and the lvt followers in place. "Before" is the extracted channel of the start of this work, from `signoff sim benches/characterisation.toml psrr --corner CORNER` with the same deck. Noise is the same run's noise bench (row noise), against the extracted channel before the change.
 
 | corner | 1 MHz | 10 MHz | 100 MHz | 1 GHz | worst | at | before | tia/vdd, 1 MHz | 100 MHz | 500 MHz | noise | before | change |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -541,7 +541,7 @@ model/operating_point.py places each listed device by the nets it joins, with th
 | Mp1, Mn2 | gate on iin, PMOS or NMOS | gm, gds, capacitances, and Mp1's source (rail or vdd) |
 | Mn3 | gate on gate3 | gm, gds, capacitances |
 | Mp4 | gate on vbp | gds, capacitances |
-| switch, its body switches, its gate driver, the rail bypass | gate on swgate or gain_hi | gds between its drain and source nets, capacitances |
+| switch, its body switches, its gate driver, the rail bypass (held off) | gate on swgate, gain_hi or vdd | gds between its drain and source nets, capacitances |
 | MOS capacitor, dummies | drain and source on one net | capacitances |
 | Rf, the two parts of Rf_lg, Rg, rail resistors | resistor from iin to fb, fb to lgmid, lgsrc to iin, iin to gate3, vdd to rail | probed value |
 | Cc, Cs, wiring | every capacitor | its value between its nets |
@@ -554,7 +554,7 @@ At DC the stage is the VCF expression
 
     Tz = (1 - gm Rf_eff) / (gm + 1/Rout),   gm = gm1 / (1 + (gm1 + gds1) Z_rail) + gm2 + gm3
 
-where Z_rail is the rail's resistance to vdd (the two res_high_po_5p73, with the bypass's Ron in parallel in low gain) in parallel with all the capacitance on the rail (23.3 pF at tt, 22.4 pF of it the MOS capacitor's gate). Mp1's gds enters Rout through the same factor. In frequency, gm3 lags by Rg times Mn3's gate capacitance, the drive current lags by the gates' transcapacitance (cgd - cdg, 41 fF at tt), and iin, tia and the capacitance between them take what the listing puts on them. The converter loads tia with Cc (1 - coupling), where coupling is inp over tia of the core run.
+where Z_rail is the rail's resistance to vdd (the two res_high_po_5p73, the same in both gains now that the bypass is held off) in parallel with all the capacitance on the rail (23.3 pF at tt, 22.4 pF of it the MOS capacitor's gate). Mp1's gds enters Rout through the same factor. In frequency, gm3 lags by Rg times Mn3's gate capacitance, the drive current lags by the gates' transcapacitance (cgd - cdg, 41 fF at tt), and iin, tia and the capacitance between them take what the listing puts on them. The converter loads tia with Cc (1 - coupling), where coupling is inp over tia of the core run.
 
 The low-gain branch is its two parts of Rf_lg (166 and 100 Ohm at tt) either side of a pi from lgmid to lgsrc. The pi holds the switch's channel and the switch's gate and body, each a node that its driver holds (Mng and Mpg, Mbg and Mbs) and that a Y-delta transform removes. Half of the capacitance between gate and body is put on each node. In low gain the closed switch gives Rf_eff = Rf || (Rf_lg + Ron).
 
