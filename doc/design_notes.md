@@ -704,3 +704,41 @@ The sign-off extraction carries no resistance, so there the changes only add cap
 ### Runs
 
 `signoff run signoff/rx_core.toml` ends SIGNOFF PASS, with core_converter_pole at 0.746 MHz at ff_cold (0.437 to 0.746 MHz) and the planted Rs fault caught at 1.469 MHz. The whole channel sign-off, the crossed corners other than fs_cold, and the mirrored arrays of the abutment check were not run. The tia and fb pins reach the left edge, as iin does, so two cores mirrored about that edge join all three. The nodal solutions and the shorted copies of netlists used scripts outside the project, which are not kept.
+
+## Gain pin's tail
+
+The low-gain pulse had been kept within its row at ss_cold by a pfet (xmbp) that shorted the rail filter's resistor in low gain. Every change of gain_hi therefore stepped the rail's drop between zero and Mp1's current times 100 ohm. tia's idle level follows about 0.3 of the rail, and Cc and the Cs share put the step on inp and inn alike, but inp relaxes to vcm through Rb while inn follows inp through Rs, so the step turned into a differential tail that lasted microseconds. The blanking bench judged its output against a 10 mV band and could not see it.
+
+The mode_change bench (benches/mode_change.sp) holds the channel idle, takes gain_hi low at 0.5 us and high again at 3.5 us, and times each edge until the differential output stays within 10 mV and within 2 mV of the new mode's level, read at the end of that mode's 3 us window. The rows mode_change (2 mV within 1 us) and mode_change_glitch (10 mV within 10 ns) judge the worse edge at every corner. Before the change below, the same bench on the channel with the bypass (commit 921d2a6 with this bench added, `signoff sim signoff/rx_channel.toml mode_change --corner CORNER`, extracted core) read:
+
+| corner | into 2 mV after the fall (us) | into 2 mV after the rise (us) | into 10 mV after the rise (ns) |
+|---|---|---|---|
+| tt | 0.79 | 1.50 | 3.98 |
+| ss_cold | 0.003 | 0.019 | 5.10 |
+| ss_hot | 0.30 | 0.60 | 5.05 |
+| ff_cold | 1.33 | 1.93 | 3.70 |
+| ff_hot | 1.28 | 1.89 | 4.27 |
+
+The rail's drop is smallest at ss_cold, where Mp1 draws the least, so the tail was shortest there.
+
+### Attempts
+
+Each attempt below ran on copies of the cells under build/ with copies of the benches, with `signoff sim` at the corner named. None of the copies was kept.
+
+1. The bypass held off (its gate on vdd), the gain stage unchanged. The rail keeps one level, and at ff_hot the output after the return to high gain read -5.9 mV at 10 ns, -0.7 mV at 300 ns and under 0.03 mV from 1 us on (schematic), against +8.4 mV at 300 ns and +2.5 mV at 2 us with the bypass (extracted core). The 500 uA low-gain pulse at ss_cold fell from -12.1 % to -14.4 % (schematic), 0.6 % inside the row. Probes on tia, inp - inn, the gain stage's outputs and the rail showed the loss: tia read 0.890 of its 20 MHz transimpedance times the current at its peak (0.900 with the bypass), the rail sagged by 9.6 mV over the pulse (2.2 mV with the bypass), and the gain stage's pair lost another 2.1 %.
+2. The gain stage's load shunts replaced by a switch between two split tails, which leaves a resistor between the sources in low gain (Rd of 6 um). The pair then stays linear in low gain and the stage's loads and output level stay the same in both gains. The low-gain pulse at ss_cold read -13.6 % (schematic) and -14.07 % (extracted, `signoff run signoff/rx_channel.toml`), but noise rose by 4.3 to 6.5 % at every corner (149.0 nA at tt against 141.1 nA), because the shunt resistors' own capacitance had held the gain stage's pole down and the high-gain bandwidth rose from 439 to 472 MHz at tt.
+3. xc1 raised from 3.3 to 3.9 um to restore the gain stage's pole. Noise read 141.6, 111.4 and 183.5 nA at tt, ss_cold and ff_hot (extracted), within 0.5 % of before, and the low-gain pulse at ss_cold -14.29 % (extracted), 0.7 % inside the row.
+4. Narrow load shunts (1 um) beside the degeneration, for a faster low-gain stage: -13.69 % at ss_cold (extracted), but the shunts' capacitance took 3.4 % of high-gain bandwidth at tt and the outputs' level would step by about 0.2 V between the gains.
+5. Rf_lg1 raised, which raises (gm1 + gm2) Rf_eff and so the input stage's loop gain in low gain, with more degeneration in the gain stage to hold the low-gain transimpedance. On the schematic at ss_cold, Rf_lg1 1.58 times its value with Rd of 10 um read -12.14 %, against -13.86 % for the same channel with Rf_lg1 as it was. A longer Rf_lg1 shorted fb to the gain_hi route in the drawn core, so Rf_lg1 was narrowed from 6 to 3.8 um at its length instead.
+
+The channel keeps attempt 5: the bypass held off, the degenerated gain stage with Rd of 10 um and xc1 of 3.9 um, and Rf_lg1 of 3.8 by 1.775 um. The bypass's row stays drawn with its gates on vdd, because its strips carry vdd up from Mp4 and the rail bus across to Mp1. `signoff run signoff/rx_channel.toml` then ended SIGNOFF PASS on the extracted core with the figures below, and the low-gain pulse read -11.53 % at ss_cold, 0.8 % better than before the change.
+
+| corner | into 2 mV after the rise (us) | into 10 mV after the rise (ns) | glitch on the rise (mV) | low-gain pulse (%) | noise (nA) |
+|---|---|---|---|---|---|
+| tt | 0.215 | 3.81 | +689 | -2.57 | 141.2 |
+| ss_cold | 0.260 | 6.47 | +610 | -11.53 | 111.0 |
+| ss_hot | 0.250 | 4.67 | +608 | -6.00 | 133.0 |
+| ff_cold | 0.180 | 3.33 | +656 | -0.52 | 145.6 |
+| ff_hot | 0.169 | 3.66 | +717 | -1.35 | 183.3 |
+
+The fall into low gain settles into 2 mV within 3 ns at every corner. What remains after the return to high gain is the charge that the switch devices inject into tia, which Cc carries onto inp and the converter then lets go within a few hundred nanoseconds. The model's low-gain transimpedance now reads 0.35 to 0.46 dB below the transistors' (model bench), against 0.02 to 0.06 dB before. The model takes the gain stage in low gain from its own block run, so the likely cause is the converter's coupling in low gain, whose feedthrough term was fitted with the shunted stage, but no run has traced it. The model's row judges high gain, where its error stays under 0.03 dB.
