@@ -76,7 +76,7 @@ The plan's later part (supply rejection, the automatic gain control loop and the
      - serious
      - Mp1 alone on a local rail behind a series resistor and MOS capacitance, 0.3 of Cs returned to that rail, Mp4 kept on vdd, and the switch's deep n-well ring on the rail.
      - psrr from 1 MHz to 1 GHz at every corner on the extracted core (row supply_rejection of ``signoff run signoff/rx_channel.toml``); noise within 5 % of the channel before the change.
-     - Met on the extracted core (``signoff run signoff/rx_channel.toml``, row supply_rejection). The worst input-referred ripple from 1 MHz to 1 GHz is 29.9, 34.1, 24.4, 36.9 and 38.4 uA/V at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 306, 223, 203, 392 and 375 uA/V before. Noise moved by -2.7 % to +0.8 % (141.1 nA at tt, 183.0 nA at ff_hot). The filter's 100 ohm took the 500 uA low-gain pulse to -15.0 % at ss_cold on the schematic, so a pfet shorts it in low gain.
+     - Met on the extracted core (``signoff run signoff/rx_channel.toml``, row supply_rejection). The worst input-referred ripple from 1 MHz to 1 GHz is 29.9, 34.1, 24.4, 36.9 and 38.4 uA/V at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 306, 223, 203, 392 and 375 uA/V before. Noise moved by -2.7 % to +0.8 % (141.1 nA at tt, 183.0 nA at ff_hot). The filter's 100 ohm took the 500 uA low-gain pulse to -15.0 % at ss_cold on the schematic, so a pfet first shorted it in low gain. That bypass stepped the rail on every change of gain (DR-19), so it is now held off, and a degenerated gain stage with a higher Rf_lg keeps the low-gain pulse at -11.5 % at ss_cold.
    * - DR-9
      - A 1.1 mA echo with 0.5 ns edges passes 50 dBOhm times its current within 0.5 ns, before any AGC branch can conduct, so a range bound judged on that echo fails.
      - serious
@@ -107,3 +107,25 @@ The plan's later part (supply rejection, the automatic gain control loop and the
      - Light 15 channels around one dark channel, with a package model of the shared supply, ground and common return.
      - Array crosstalk bench.
      - Open. The array is not built yet.
+
+Third review: the AGC loop against the hardened channel
+-------------------------------------------------------
+
+The AGC part of the plan was reviewed again once the input stage had its filtered rail, by reading and short schematic runs. DR-14 to DR-18 concern the AGC loop and are recorded with it. DR-19 concerns the static channel and is closed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 20 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-19
+     - A step of Mp1's rail leaves a differential residue of microseconds. Returning to high gain opened the rail bypass, and at ff_hot the output read +8.8 mV at 300 ns and +3.0 mV at 2 us, about 12 times the rms input noise. The blanking bench's 10 mV band hid it.
+     - serious
+     - The rail never switches. The gain pin's mode change gets rows bounded in 10 ns and in 1 us.
+     - mode_change at every corner (rows mode_change and mode_change_glitch of ``signoff run signoff/rx_channel.toml``).
+     - Met on the extracted core. The bypass is held off, and the return to high gain settles into 2 mV within 0.17 to 0.26 us and into 10 mV within 3.3 to 6.5 ns, against 0.02 to 1.93 us and 3.7 to 5.1 ns with the bypass (the same bench on the channel before the change). The design notes (section "Gain pin's tail") give the attempts and the figures at each corner.
