@@ -21,7 +21,7 @@ The receiver channel turns the photocurrent pulse of a 0.5 pF photodiode into a 
 
 ## Pins of the drawn core
 
-The drawn core, rx_core, carries every port on its boundary in met2, so that it can abut the gain stage on its right and be stacked with other channels above and below. vdd and vss run as full-width rails along the top and bottom edges, and iin enters from the left, the photodiode's side. tia and fb sit beside iin on the left edge, and the channel joins them there, outside the core, so that the low-gain feedback loop stays a few ohms long. inp, inn, gain_hi, vbp and vcm leave on the right edge toward the gain stage and the bias. Offsets run from the lower-left corner. Stack cores by their rails, and never mirror one about its left edge, because iin, tia and fb would then meet those of its neighbour.
+The drawn core, rx_core, carries every port on its boundary in met2, so that it can abut the gain stage on its right and be stacked with other channels above and below. vdd and vss run as full-width rails along the top and bottom edges, and iin enters from the left, the photodiode's side. tia and fb sit beside iin on the left edge, and the channel joins them there, outside the core, so that the low-gain feedback loop stays a few ohms long. You must make that join when you place rx_core in a channel of your own, with a short, wide wire, because the core holds no connection between them. Without it Rf hangs from iin with nothing at its far end, the inverter runs open loop, tia sits at a rail and the channel has no useful gain. The pin table marks both pins. inp, inn, gain_hi, vbp and vcm leave on the right edge toward the gain stage and the bias. Offsets run from the lower-left corner. Stack cores by their rails, and never mirror one about its left edge, because iin, tia and fb would then meet those of its neighbour.
 
 <!-- begin pins -->
 <!-- end pins -->
