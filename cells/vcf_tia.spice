@@ -1,7 +1,7 @@
 * VCF input stage
 .subckt vcf_tia iin fb tia rail gain_hi vbp vdd vss
 
-* Invert with Mp1 and Mn2, Mp1 at 0.89 mA at tt and 0.18 mA at ss_cold
+* Invert with Mp1 and Mn2, Mp1 at 0.18 mA at ss_cold, 0.89 mA at tt and 1.77 mA at ff_hot
 * lvt at the shortest modelled length keeps Vsg overdrive at ss_cold, 1.62 V.
 xmp1 tia iin rail rail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8
 + ad=6.96 as=8.7 pd=50.32 ps=62.9
@@ -61,13 +61,13 @@ xmng swgate gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * Filter Mp1's local rail
 * Mp1 alone runs from a 100 ohm, 24 pF low-pass near 66 MHz, so supply ripple above the band stays
 * off its source and well. Mp4 stays on vdd, because its gate filter already holds vbp to vdd.
-xrr1 vdd rail vss sky130_fd_pr__res_high_po_5p73 l=2.3 $ two 200 ohm segments in parallel, a drop of 20, 91 and 158 mV at ss_cold, tt and ff_hot
+xrr1 vdd rail vss sky130_fd_pr__res_high_po_5p73 l=2.3 $ two 200 ohm segments in parallel, a drop of 21, 91 and 158 mV at ss_cold, tt and ff_hot (op bench)
 xrr2 vdd rail vss sky130_fd_pr__res_high_po_5p73 l=2.3
 xcr vss rail vss vss sky130_fd_pr__nfet_01v8 w=720 l=4 nf=72
 + ad=104.4 as=107.3 pd=740.88 ps=761.46 $ 24 pF in inversion; L 4 keeps the channel's series resistance near 2 ohm
 
 * Hold the former rail bypass off
-* A bypass closed in low gain stepped the rail's drop by 20 to 158 mV on every change of gain_hi,
+* A bypass closed in low gain stepped the rail's drop by 21 to 158 mV on every change of gain_hi,
 * and Cc with the Cs share turned the step into a differential tail of microseconds. The rail now
 * keeps one level in both gains. The row stays drawn because its strips carry vdd and the rail bus.
 xmbp rail vdd vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40

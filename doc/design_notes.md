@@ -222,7 +222,7 @@ Each attempt below was a run of the psrr bench with `--schematic` on a copy of t
 2. The same filter with 0.28 of Cs returned to the rail: 52 uA/V at 240 MHz, tt. The low band now cancels (10 uA/V at 1 MHz), but tia's response to the rail rises toward the filter pole while the share stays flat, so the residue peaks between 100 and 300 MHz.
 3. The share at 0.30, 0.34 and 0.38 with three filters, tt: 52, 52 and 52 uA/V at 50 ohm and 32 pF; 37, 37 and 39 uA/V at 75 ohm and 32 pF; 30, 31 and 39 uA/V at 50 ohm and 64 pF. The filter's time constant sets the residue, and the share matters little between 0.3 and 0.34.
 4. 100 ohm and 24 pF with a share of 0.30 at the five corners: 36, 36, 32, 38 and 40 uA/V (tt, ss_cold, ss_hot, ff_cold, ff_hot). This filter costs the least area for its time constant.
-5. Kit devices, two res_high_po_5p73 in parallel (101 ohm) and an nfet_01v8 capacitor of 72 fingers (24 pF), with Cs as 18.4 and 12 um plates: 37, 34, 30, 45 and 46 uA/V. The resistors' low corner moves the pole up at ff. Noise on the schematic rose by 1.9 % at tt and 1.4 % at ff_hot. The 0.12 V drop leaves Mp1 0.58 V of Vds - Vdsat at ss_cold (a device listing of the schematic, not kept).
+5. Kit devices, two res_high_po_5p73 in parallel (101 ohm) and an nfet_01v8 capacitor of 72 fingers (24 pF), with Cs as 18.4 and 12 um plates: 37, 34, 30, 45 and 46 uA/V. The resistors' low corner moves the pole up at ff. Noise on the schematic rose by 1.9 % at tt and 1.4 % at ff_hot. Mp1 draws 0.18 mA at ss_cold, 0.89 mA at tt and 1.77 mA at ff_hot, so the rail drops 21, 91 and 158 mV there (op bench, rail_drop_mv and mp1_ma, of `signoff run signoff/rx_channel.toml` on the extracted core), and Mp1 keeps ample Vds - Vdsat at every corner (section "Device margins").
 
 ### Low-gain pulse with the filter
 
