@@ -169,17 +169,75 @@ def test_main_leaves_document_alone_without_report(tmp_path, capsys):
     assert document.read_text() == "<!-- begin characteristics -->\nold\n<!-- end characteristics -->\n"
 
 
-def test_pin_block_from_a_layout(tmp_path):
+def test_pin_block_from_a_layout(tmp_path, monkeypatch):
     from test_pin_table import KNOWN, layout
     gds = layout(tmp_path, "pins_known")
     (tmp_path / "build/gds").mkdir(parents=True)
     gds.rename(tmp_path / render_results.LAYOUT)
+    joins = {"a": "first", "b": "second", "c": "third", "d": "fourth", "rail": "ground"}
+    monkeypatch.setattr(render_results, "CONNECTIONS", joins)
     lines = render_results.pins(tmp_path, "abc1234")
     print("\n".join(lines))
-    assert [line for line in lines if line.startswith("| ") and not line.startswith("| port")] == KNOWN
+    assert lines[0].endswith("| layer | connect to |")
+    rows = [line for line in lines if line.startswith("| ") and not line.startswith("| port")]
+    assert rows == [f"{row} {joins[row.split()[1]]} |" for row in KNOWN]
     assert "Commit abc1234." in lines[-1]
+
+
+def test_pin_without_a_connection_fails(tmp_path, monkeypatch):
+    from test_pin_table import layout
+    gds = layout(tmp_path, "pins_known")
+    (tmp_path / "build/gds").mkdir(parents=True)
+    gds.rename(tmp_path / render_results.LAYOUT)
+    monkeypatch.setattr(render_results, "CONNECTIONS", {"a": "first", "b": "second", "c": "third", "d": "fourth"})
+    with pytest.raises(render_results.RenderError, match="rail"):
+        render_results.pins(tmp_path, "abc1234")
 
 
 def test_pin_block_without_a_layout_fails(tmp_path):
     with pytest.raises(render_results.RenderError):
         render_results.pins(tmp_path, "abc1234")
+
+
+class FigureStub:
+    """A sign-off run that answers bench figures from a table."""
+
+    def __init__(self, figures):
+        self.figures = figures
+        self.corners = list(figures)
+
+    def bench_figure(self, bench, corner, figure):
+        try:
+            return self.figures[corner][f"{bench}.{figure}"]
+        except KeyError:
+            raise render_results.RenderError(f"{bench} at {corner} prints no {figure}") from None
+
+    def line(self, what):
+        return f"the {what} of a stub"
+
+
+FILTER_FIGURES = {"op.rail_drop_mv": 90.0, "model.rail_hg_ohm": 100.0, "model.gm1_ms": 4.0,
+                  "model.gm1_rail_ms": 3.0, "loop.pm_hg_deg": 77.8, "pulse_hg.overshoot_pct": 3.6,
+                  "pulse_hg.undershoot_mv": 5.3}
+
+
+def test_filter_cost_known_answer():
+    # 90 mV over 100 ohm is 0.90 mA, and 3 of 4 mS is a fall of 25 %
+    stub = FigureStub({"tt": FILTER_FIGURES, "ss_cold": {**FILTER_FIGURES, "op.rail_drop_mv": 20.0,
+                                                          "model.gm1_rail_ms": 3.5}})
+    lines = render_results.filter_cost(stub, "abc1234")
+    print("\n".join(lines))
+    assert lines[2] == "| tt | 90 | 100.0 | 0.90 | 4.00 | 3.00 | -25 | 77.8 | 3.6 | 5.3 |"
+    assert lines[3] == "| ss_cold | 20 | 100.0 | 0.20 | 4.00 | 3.50 | -12 | 77.8 | 3.6 | 5.3 |"
+
+
+def test_filter_cost_missing_figure_fails():
+    figures = dict(FILTER_FIGURES)
+    del figures["op.rail_drop_mv"]
+    with pytest.raises(render_results.RenderError, match="rail_drop_mv"):
+        render_results.filter_cost(FigureStub({"tt": figures}), "abc1234")
+
+
+def test_filter_cost_zero_resistance_fails():
+    with pytest.raises(render_results.RenderError, match="0.0 ohm"):
+        render_results.filter_cost(FigureStub({"tt": {**FILTER_FIGURES, "model.rail_hg_ohm": 0.0}}), "abc1234")
