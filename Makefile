@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
 .PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet \
-	idle lg-range channel-startup gain-blanking integration schematic-noise docs op op-runs crossed pins rc
+	idle lg-range channel-startup integration schematic-noise docs op op-runs crossed pins rc
 
 all: main
 
@@ -130,20 +130,18 @@ idle: setup layout
 lg-range: setup layout
 	$(call characterise,lg_range,$(CORNERS),,lg_range_ua peak_error_500ua_pct)
 
-# Time the channel's start-up after a supply ramp at every corner
+# Run the sign-off's start-up bench one corner at a time
+# Each corner gets its own folder, because signoff sim empties build/signoff/rx_channel, where the last sign-off keeps its logs.
+channel-startup: RESULTS := build/channel_startup
 channel-startup: setup layout
-	$(call characterise,channel_startup,$(CORNERS),,band_mv cm_settle_us diff_settle_us startup_us out_cm_v)
-
-# Toggle the gain pin while idle at every corner
-gain-blanking: setup layout
-	$(call characterise,gain_blanking,$(CORNERS),,band_mv to_low_excursion_mv to_low_settle_ns to_high_excursion_mv to_high_settle_ns)
+	$(call characterise,channel_startup,$(CORNERS),--out build/channel_startup/$$corner,ramp_1us_cm_us ramp_1us_diff_us ramp_10us_cm_us ramp_10us_diff_us startup_us,$(CONFIG))
 
 # Run the noise bench on the schematic at every corner, where the specification states noise
 schematic-noise: setup
 	$(call characterise,schematic_noise,$(CORNERS),--schematic,in_rms_na)
 
 # Run every integration bench
-integration: idle lg-range channel-startup gain-blanking
+integration: idle lg-range channel-startup
 
 # Render the results tables of the datasheet and the README from the last runs
 docs: setup

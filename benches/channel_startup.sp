@@ -1,59 +1,88 @@
-Start-up of the whole channel after a supply ramp
+Start-up of the channel after fast and slow supply ramps
 .include $ROOT/cells/rx_channel.spice
 .include $ROOT/benches/fixture.inc
 ipd pd 0 dc 0
 xdut iin outp outn gain_hi ramp 0 rx_channel
 
-* ramp the channel's supply from 0 V over 10 us
-* The fixture's fixed vdd source is left driving nothing, and the gain pin follows the ramp through its 1 kOhm.
-vramp ramp 0 dc {vdd} pwl(0 0 10u {vdd})
+* ramp the channel's supply from 0 V, over 1 us and then over 10 us
+* The fixture's fixed vdd source drives nothing and gives the full supply to the measurement. The gain pin follows the ramp through its 1 kOhm.
+.param ramp_time=1u
+vramp ramp 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
 vgain gainsrc ramp 0
 
 .control
-save outp outn
+save outp outn vdd
 
-* ramp, then settle with no light
-tran 10n 60u 0 10n
+* run the 1 us ramp with no light
+* The step limit of 100 ns moves each settling time by up to 0.03 us from a 10 ns limit at tt and ss_hot.
+let ramp_time = 1e-6
+tran 100n 21u 0 100n
+
+* count from 1.62 V, into 5 mV of the end of the run
+* The window closes 5 us before the end, so an output still drifting there fails.
+let last = length(time) - 1
 let common = (v(outp) + v(outn)) / 2
 let differential = v(outp) - v(outn)
+let meas_t0 = ramp_time * 1.62 / v(vdd)[last]
+let meas_t1 = ramp_time + 15e-6
+let meas_band = 5e-3
+let meas_sig = common
+let meas_final = common[last]
+.endc
+.include $ROOT/benches/meas/band.inc
+.control
+let ramp_1us_cm_us = meas_settle * 1e6
+let meas_sig = differential
+let meas_final = differential[last]
+.endc
+.include $ROOT/benches/meas/band.inc
+.control
+let ramp_1us_diff_us = meas_settle * 1e6
+echo "ramp_1us_cm_us = $&ramp_1us_cm_us"
+echo "ramp_1us_diff_us = $&ramp_1us_diff_us"
 
-* settle band and the end of the ramp
-let band = 5e-3
-let t_ramp = 10e-6
-let t_late = 45e-6
+* keep the times, because the next run opens a new plot
+set ramp_1us_cm = $&ramp_1us_cm_us
+set ramp_1us_diff = $&ramp_1us_diff_us
+
+* run the 10 us ramp with no light
+alterparam ramp_time = 10u
+reset
+let ramp_time = 10e-6
+tran 100n 30u 0 100n
+
+* count as above
 let last = length(time) - 1
-let out_cm_v = common[last]
-echo "band_mv = 5"
-echo "out_cm_v = $&out_cm_v"
+let common = (v(outp) + v(outn)) / 2
+let differential = v(outp) - v(outn)
+let meas_t0 = ramp_time * 1.62 / v(vdd)[last]
+let meas_t1 = ramp_time + 15e-6
+let meas_band = 5e-3
+let meas_sig = common
+let meas_final = common[last]
+.endc
+.include $ROOT/benches/meas/band.inc
+.control
+let ramp_10us_cm_us = meas_settle * 1e6
+let meas_sig = differential
+let meas_final = differential[last]
+.endc
+.include $ROOT/benches/meas/band.inc
+.control
+let ramp_10us_diff_us = meas_settle * 1e6
+echo "ramp_10us_cm_us = $&ramp_10us_cm_us"
+echo "ramp_10us_diff_us = $&ramp_10us_diff_us"
+set ramp_10us_cm = $&ramp_10us_cm_us
+set ramp_10us_diff = $&ramp_10us_diff_us
 
-* time the last exit from the band after the ramp, for each signal
-* A signal still outside the band in the last quarter of the run has not settled, so no time is printed.
-let cm_excess = abs(common - out_cm_v) - band
-let diff_excess = abs(differential - differential[last]) - band
-let cm_outside = length(time) * mean((time ge t_ramp) * (cm_excess gt 0))
-let diff_outside = length(time) * mean((time ge t_ramp) * (diff_excess gt 0))
-let cm_late = length(time) * mean((time ge t_late) * (cm_excess gt 0))
-let diff_late = length(time) * mean((time ge t_late) * (diff_excess gt 0))
-if cm_late > 0 or diff_late > 0
-  echo "Error: channel_startup: the output is still outside the band after 45 us"
-else
-  let cm_settle_us = 0
-  if cm_outside > 0
-    meas tran cm_entry when cm_excess=0 cross=last
-    let cm_settle_us = (cm_entry - t_ramp) * 1e6
-  end
-  let diff_settle_us = 0
-  if diff_outside > 0
-    meas tran diff_entry when diff_excess=0 cross=last
-    let diff_settle_us = (diff_entry - t_ramp) * 1e6
-  end
-  let startup_us = cm_settle_us
-  if diff_settle_us > cm_settle_us
-    let startup_us = diff_settle_us
-  end
-  echo "cm_settle_us = $&cm_settle_us"
-  echo "diff_settle_us = $&diff_settle_us"
+* take the worst of both signals and both ramps
+* A time that band could not measure leaves its variable unset, and then no worst is printed.
+if $?ramp_1us_cm and $?ramp_1us_diff and $?ramp_10us_cm and $?ramp_10us_diff
+  compose settle_times values $ramp_1us_cm $ramp_1us_diff $ramp_10us_cm $ramp_10us_diff
+  let startup_us = vecmax(settle_times)
   echo "startup_us = $&startup_us"
+else
+  echo "Error: channel_startup: a settling time is missing, so there is no start-up time"
 end
 .endc
 .end
