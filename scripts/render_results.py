@@ -96,17 +96,6 @@ CHARACTERISED = {
     "lg_range": ("make lg-range", [
         ("largest current within 15 %", "lg_range_ua", "uA", 0),
     ]),
-    "channel_startup": ("make channel-startup", [
-        ("common mode settled", "cm_settle_us", "us", 2),
-        ("differential settled", "diff_settle_us", "us", 2),
-        ("start-up time", "startup_us", "us", 2),
-    ]),
-    "gain_blanking": ("make gain-blanking", [
-        ("to low gain, excursion", "to_low_excursion_mv", "mV", 0),
-        ("to low gain, settled", "to_low_settle_ns", "ns", 2),
-        ("to high gain, excursion", "to_high_excursion_mv", "mV", 0),
-        ("to high gain, settled", "to_high_settle_ns", "ns", 2),
-    ]),
     "overload": ("make overload", [
         ("recovery", "recovery_ns", "ns", 0),
         ("output peak", "peak_mv", "mV", 0),
@@ -117,6 +106,27 @@ CHARACTERISED = {
     ]),
     "schematic_noise": ("make schematic-noise", [
         ("input-referred noise, schematic", "in_rms_na", "nA rms", 1),
+    ]),
+}
+
+
+# Corner tables of sign-off benches, read from the bench logs of the channel's sign-off
+# marker: bench, and columns of heading, figure, unit, decimals and whether the sign is shown
+BENCH_TABLES = {
+    "channel-startup": ("channel_startup", [
+        ("1 us ramp, common mode", "ramp_1us_cm_us", "us", 2, False),
+        ("1 us ramp, differential", "ramp_1us_diff_us", "us", 2, False),
+        ("10 us ramp, common mode", "ramp_10us_cm_us", "us", 2, False),
+        ("10 us ramp, differential", "ramp_10us_diff_us", "us", 2, False),
+        ("start-up time", "startup_us", "us", 2, False),
+    ]),
+    "mode-change": ("mode_change", [
+        ("to low gain, glitch", "to_low_glitch_mv", "mV", 0, True),
+        ("to low gain, into 10 mV", "to_low_10mv_ns", "ns", 2, False),
+        ("to low gain, into 2 mV", "to_low_2mv_us", "us", 4, False),
+        ("to high gain, glitch", "to_high_glitch_mv", "mV", 0, True),
+        ("to high gain, into 10 mV", "to_high_10mv_ns", "ns", 2, False),
+        ("to high gain, into 2 mV", "to_high_2mv_us", "us", 4, False),
     ]),
 }
 
@@ -563,6 +573,18 @@ def dynamic_range(run, commit):
     return table(headings, lines) + ["", generated(run.line("bench logs"), commit)]
 
 
+def bench_corners(run, marker, commit):
+    """One row a corner of the figures that a sign-off bench printed."""
+    bench, columns = BENCH_TABLES[marker]
+    lines = []
+    for corner in run.corners:
+        lines.append([corner] + [fixed(run.bench_figure(bench, corner, figure), decimals, signed)
+                                 for _, figure, _, decimals, signed in columns])
+    headings = ["corner"] + [f"{heading} ({unit})" for heading, _, unit, _, _ in columns]
+    what = f"the bench logs of `signoff run {run.config}` (SIGNOFF {run.verdict}, {run.source(bench)})"
+    return table(headings, lines) + ["", generated(what, commit)]
+
+
 def linearity(root, run, commit):
     lines = []
     for corner in run.corners:
@@ -651,6 +673,8 @@ def blocks(root, commit):
         "filter-cost": lambda: filter_cost(run(CHANNEL), commit),
         "linearity": lambda: linearity(root, run(CHANNEL), commit),
     }
+    for marker in BENCH_TABLES:
+        named[marker] = lambda marker=marker: bench_corners(run(CHANNEL), marker, commit)
     for bench in CHARACTERISED:
         named[bench.replace("_", "-")] = (
             lambda bench=bench: Characterisation(root / RESULTS / f"{bench}.txt", bench, run(CHANNEL).corners)

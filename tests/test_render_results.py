@@ -97,6 +97,49 @@ def test_missing_bench_figure_fails():
         render_results.characteristics(run_of("render_known"), "abc1234", figures=figures)
 
 
+@pytest.mark.parametrize("marker", ["channel-startup", "mode-change"])
+def test_bench_table_known_rendering(marker):
+    lines = render_results.bench_corners(run_of("render_known"), marker, "abc1234")
+    print("\n".join(lines))
+    assert lines == expected(marker.replace("-", "_") + ".md")
+
+
+def test_document_markers_all_named():
+    named = render_results.blocks(ROOT, "abc1234")
+    assert "gain-blanking" not in named
+    for document in render_results.DOCUMENTS:
+        for line in (ROOT / document).read_text().split("\n"):
+            if begin := render_results.BEGIN.match(line):
+                assert begin["name"] in named, f"{document}: no table is named {begin['name']}"
+
+
+def run_with_log(tmp_path, bench, case):
+    """Return the known run with one bench log at ss_cold taken from a case."""
+    shutil.copytree(CASES / "render_known/report", tmp_path / "report")
+    shutil.copy(CASES / case, tmp_path / "report/spec" / bench / "ss_cold/run.log")
+    return render_results.SignoffRun(KNOWN, "demo.toml", folder=tmp_path / "report")
+
+
+@pytest.mark.parametrize("marker, bench, case, message", [
+    ("channel-startup", "channel_startup", "render_channel_startup_missing.log", "prints no startup_us"),
+    ("mode-change", "mode_change", "render_mode_change_missing.log", "prints no to_high_2mv_us"),
+    ("channel-startup", "channel_startup", "render_channel_startup_garbled.log", "'8.02488us' is not a number"),
+    ("mode-change", "mode_change", "render_mode_change_garbled.log", "'-19S.5' is not a number"),
+])
+def test_bench_table_bad_log_fails(tmp_path, marker, bench, case, message):
+    run = run_with_log(tmp_path, bench, case)
+    with pytest.raises(RenderError, match=message):
+        render_results.bench_corners(run, marker, "abc1234")
+
+
+def test_bench_table_missing_corner_fails(tmp_path):
+    shutil.copytree(CASES / "render_known/report", tmp_path / "report")
+    shutil.rmtree(tmp_path / "report/spec/mode_change/ss_cold")
+    run = render_results.SignoffRun(KNOWN, "demo.toml", folder=tmp_path / "report")
+    with pytest.raises(RenderError, match="no run log"):
+        render_results.bench_corners(run, "mode-change", "abc1234")
+
+
 def test_report_from_another_run_fails(tmp_path):
     shutil.copytree(CASES / "render_known/report", tmp_path / "report")
     values = tmp_path / "report/spec/values.csv"

@@ -20,3 +20,11 @@ command = "python -m model.bench"
 [[bench]]
 name = "psrr"
 deck = "benches/psrr.sp"
+
+[[bench]]
+name = "channel_startup"
+deck = "benches/channel_startup.sp"
+
+[[bench]]
+name = "mode_change"
+deck = "benches/mode_change.sp"

@@ -92,7 +92,7 @@ Each finger is 5 um (NMOS), 6 um (Mp1) or 7.5 um (Mp4) wide, and the dummies are
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines; it is not part of this repository. `signoff run signoff/rx_channel.toml` runs every bench at every corner and holds each figure to the specification's limits, which it reads from the locked file signoff/rx_channel.limits.toml. `signoff run signoff/rx_core.toml` checks the drawn core (DRC in KLayout's deck and Magic's full rules, LVS, extraction and core_converter_pole, from the locked signoff/rx_core.limits.toml). Both configurations list planted faults, which the faults check applies to copies of the project. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN would mean that everything that failed is listed in signoff/pending. The line under each results table gives the verdict of the run that it was rendered from. signoff/rx_channel.toml adds rows of the project's own beside the specification's: supply_rejection (psrr), device_margin (op) and model_bandwidth (model). signoff/pending lists what stays open, each with its best figure.
+The project needs `signoff`, the sign-off command installed on the design machines; it is not part of this repository. `signoff run signoff/rx_channel.toml` runs every bench at every corner and holds each figure to the specification's limits, which it reads from the locked file signoff/rx_channel.limits.toml. `signoff run signoff/rx_core.toml` checks the drawn core (DRC in KLayout's deck and Magic's full rules, LVS, extraction and core_converter_pole, from the locked signoff/rx_core.limits.toml). Both configurations list planted faults, which the faults check applies to copies of the project. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN would mean that everything that failed is listed in signoff/pending. The line under each results table gives the verdict of the run that it was rendered from. signoff/rx_channel.toml adds rows of the project's own beside the specification's: supply_rejection (psrr), device_margin (op), model_bandwidth (model), mode_change and mode_change_glitch (mode_change), and channel_startup (channel_startup). signoff/pending lists what stays open, each with its best figure.
 
 ## Getting started
 
@@ -106,7 +106,7 @@ make test    # installs what is missing, then runs the project's tests
 
 The tests include a netlist of the channel's xschem symbol, so they need xschem and the PDK's xschemrc under $PDK_ROOT.
 
-`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` runs the supply-rejection bench of the sign-off at every corner on the extracted core. `make op` runs the device-margin bench at the five sign-off corners and the ten crossed corners of benches/crossed.toml and writes its tables into doc/design_notes.md, `make crossed` runs each block's benches at the crossed corners and lists every row that is not met there, and `make rc` runs the low-gain rows with the core's wire resistance extracted (benches/rc.toml). `make pins` prints the core's pin table. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. `make idle`, `make lg-range`, `make channel-startup` and `make gain-blanking` (or `make integration` for all four) measure the idle levels, the low-gain input range, the channel's start-up after a supply ramp and the glitch of a gain change at every corner, and `make schematic-noise` runs the noise bench on the schematic at every corner. Every characterisation target runs benches of benches/characterisation.toml outside the sign-off. All but `make linearity` call `signoff sim` once for each corner and keep the output in build/characterisation/, and doc/design_notes.md describes their decks. `make docs` renders the results tables of this README and of the datasheet from the last sign-off reports and those outputs, and fails if any of them is missing. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
+`make layout` runs layout/rx_core.py with the first of $PYTHON_EXE and python3 that has the klayout module, and installs klayout into build/venv if neither has it. `make signoff` draws the core, runs both sign-offs and prints the open items. `make switch-load` measures the high-gain bandwidth at typical with and without the low-gain switch, on the schematic, and `make layout-png` redraws the layout picture. `make psrr` runs the supply-rejection bench of the sign-off at every corner on the extracted core. `make op` runs the device-margin bench at the five sign-off corners and the ten crossed corners of benches/crossed.toml and writes its tables into doc/design_notes.md, `make crossed` runs each block's benches at the crossed corners and lists every row that is not met there, and `make rc` runs the low-gain rows with the core's wire resistance extracted (benches/rc.toml). `make pins` prints the core's pin table. `make overload` times the recovery from a 1 mA pulse at every corner on the extracted core. `make noise-breakdown` groups the schematic's noise into the design review's budget lines at tt and ss_hot. `make linearity` steps the high-gain pulse from 1 uA to 2 mA at every corner and prints the current at which the peak falls 10 % below the 20 MHz transimpedance times the current. `make idle` and `make lg-range` measure the idle levels and the low-gain input range at every corner, and `make schematic-noise` runs the noise bench on the schematic at every corner. Every characterisation target but `make channel-startup` runs benches of benches/characterisation.toml outside the sign-off. All of those but `make linearity` call `signoff sim` once for each corner and keep the output in build/characterisation/, and doc/design_notes.md describes their decks. `make channel-startup` runs the channel_startup bench of signoff/rx_channel.toml one corner at a time into build/channel_startup/, so that the logs of the last sign-off in build/signoff/rx_channel/ are kept. `make integration` runs idle, lg-range and channel-startup. `make docs` renders the results tables of this README and of the datasheet from the last sign-off reports and those outputs, and fails if any of them is missing. `make datasheet` simulates the waveform benches of benches/characterisation.toml and two mismatch runs, and draws the plots in doc/plots/ and the layout picture. While you design, `signoff sim signoff/rx_channel.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the core's schematic instead of its extraction.
 
 ## Benches
 
@@ -126,10 +126,10 @@ Each bench is a plain ngspice deck in benches/. It drives iin from a photodiode 
 | op | margin_mv, the least Vds - Vdsat of the devices meant to be saturated after a settled transient with no input (scripts/device_margins.py names the device), with out_cm_v and swing_mv |
 | core | s2d_pole_mhz of rx_core alone, loaded by gain_stage and biased by beta_bias (signoff/rx_core.toml) |
 | psrr | input-referred supply rejection at 1 MHz, 10 MHz, 100 MHz and 1 GHz and its worst value over that band, the input stage's supply gain, and the ripple that equals the rms input noise |
+| mode_change | to_low_glitch_mv and to_high_glitch_mv, the largest excursion of outp - outn from the new mode's level after gain_hi falls and rises while idle, with its sign, the times into 10 mV (to_low_10mv_ns, to_high_10mv_ns) and into 2 mV (to_low_2mv_us, to_high_2mv_us), and settle_10mv_ns and settle_2mv_us, the slower edge |
+| channel_startup | ramp_1us_cm_us, ramp_1us_diff_us, ramp_10us_cm_us and ramp_10us_diff_us, the times from the supply's 1.62 V until the output common mode and the differential output stay within 5 mV of their values at the end of the run, after supply ramps of 1 us and 10 us, and startup_us, the longest of the four |
 | overload | recovery_ns into 5 mV of the idle level after a 1 mA pulse, with the output peak, the tia excursion, and inp - inn and the output at 300 ns (characterisation) |
 | lg_range | lg_range_ua, the largest low-gain 4 ns pulse whose peak stays within 15 % of the low-gain transimpedance times the current (characterisation) |
-| channel_startup | startup_us after a supply ramp over 10 us, until the output common mode and the differential output stay within 5 mV of their final values (characterisation) |
-| gain_blanking | the largest excursion of the output and its settling time into 10 mV after gain_hi is toggled each way while idle (characterisation) |
 | schematic_noise | the noise bench under another name, run with --schematic at every corner (characterisation) |
 | noise_breakdown | each device's integrated output noise, written to contributions.txt for scripts/noise_breakdown.py (characterisation) |
 
