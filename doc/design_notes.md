@@ -174,11 +174,11 @@ benches/lg_range.sp (`make lg-range`) reads the low-gain transimpedance at 20 MH
 
 ### Channel start-up
 
-benches/channel_startup.sp (`make channel-startup`) ramps the channel's supply from 0 V over 10 us through its own source, with gain_hi tied to the ramp through the fixture's 1 kOhm, because the fixture's vdd source is fixed. The fixture's source is left driving nothing. The run lasts 60 us with a 10 ns step. The final values are those of the last point. For the output common mode and the differential output, the deck finds the last time after the end of the ramp at which the signal leaves a band of 5 mV around its final value, and prints the later of the two as startup_us. It prints an error if either signal is outside its band after 45 us, so a run that has not settled gives no time. At tt and at the fast corners the common mode is already inside its band when the ramp ends. The differential output settles last at every corner. A copy of the deck at ss_hot with probes on the inner nodes (`signoff sim`, not kept) shows why. When the ramp ends vbp is still settling behind its 500 kOhm filter, so Mp4's current and the level of tia drift for some microseconds. Cc passes that drift to inp faster than Rs and Cs pass it to inn, so the converter turns it into a differential signal, which the gain stage amplifies.
+benches/channel_startup.sp was first a characterisation bench that ramped the supply over 10 us and counted from the end of the ramp. The bias settled during the ramp, so the time read 0 at several corners and a faster supply was never tried. It is now a sign-off bench with the row channel_startup, a goal of the project's own. The deck runs two transients, with ramps of 1 us and 10 us from 0 V to the corner's supply, and counts each from the moment the supply reaches 1.62 V. gain_hi follows the ramp through the fixture's 1 kOhm, and there is no light. Each run lasts 20 us after its ramp with a 100 ns step limit, and its last point gives the final values of the output common mode and the differential output. benches/meas/band.inc times the last entry of each into a 5 mV band around its final value, within a window that closes 15 us after the ramp, so an output still drifting there gives an error and no time. startup_us is the longest of the four times. At every corner the 1 us ramp is the slower, and the differential output settles last. A copy of the former deck at ss_hot with probes on the inner nodes (`signoff sim`, not kept) showed why. When the supply is up, vbp is still settling behind its 500 kOhm filter, so Mp4's current and the level of tia drift for some microseconds. Cc passes that drift to inp faster than Rs and Cs pass it to inn, so the converter turns it into a differential signal, which the gain stage amplifies. A step limit of 100 ns moved every time by 0.03 us or less against 10 ns at tt and ss_hot.
 
 ### Gain-pin blanking
 
-benches/gain_blanking.sp (`make gain-blanking`) holds the channel idle and drives gain_hi through the fixture's 1 kOhm from a pulse source with 0.5 ns edges, falling at 200 ns and rising at 1.2 us, and runs to 2.2 us with a 20 ps step limit. The idle level of low gain is read just before the rising edge, and that of high gain at the end of the run. After each edge the deck takes the largest excursion of outp - outn from the new mode's level, with its sign, and the last time at which the output leaves a band of 10 mV around that level, counted from the middle of the edge. It prints an error if the output is outside the band in the last 200 ns of a window. The return to high gain throws the larger glitch at every corner. No run has separated its cause between the switch's gate charge and the change of the input stage's loop.
+benches/gain_blanking.sp judged the glitch of a change of gain_hi against a 10 mV band alone, and could not see the rail's tail that section "Gain pin's tail" describes. The sign-off bench mode_change replaces it, with bands of 10 mV and 2 mV and rows on both.
 
 ### Overload tail
 
