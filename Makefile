@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RESULTS := build/characterisation
 CROSSED := benches/crossed.toml
 CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low sf_cold sf_hot fs_cold fs_hot
-CROSSED_BENCHES := ac loop pulse_hg pulse_lg idle startup op
+CROSSED_BENCHES := ac loop pulse_hg pulse_lg idle startup op mode_change channel_startup
 OP_RUNS := build/op
 NOISE_RUNS := build/signoff/rx_channel_char.sim.noise_breakdown/spec/noise_breakdown
 VENV := build/venv
@@ -168,6 +168,8 @@ CROSSED_FIGURES_pulse_lg := peak_error_pct
 CROSSED_FIGURES_idle := power_mw tail_v tia_v vcm_v
 CROSSED_FIGURES_startup := iref_ratio settle_us
 CROSSED_FIGURES_op := margin_mv out_cm_v swing_mv
+CROSSED_FIGURES_mode_change := settle_10mv_ns settle_2mv_us to_high_glitch_mv
+CROSSED_FIGURES_channel_startup := startup_us
 
 crossed crossed-%: RESULTS := build/crossed
 crossed: setup layout
