@@ -419,22 +419,24 @@ The first run of `make crossed`, on the extracted core after the driver and bias
 | low_gain_pulse | fs_cold | +19.8 % | within 15 % | the same |
 | bandwidth_stretch | ff_hot_rc_high | 298.7 MHz | 300 or more, stretch | the wider followers, see below |
 
-The table below comes from the last run of `make crossed`, on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop).
+The run of `make crossed` on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop) met every binding row and device_margin at every crossed corner, and missed the stretch row bandwidth_stretch at ff_hot_rc_high with 295.1 MHz.
 
-| corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | 77.51 | 414.2 | 48.29 | 29.23 | -3.1 % | 73.9, 63.9 | 3.97 | 0.325 | 5.04 | 144.9 |
-| ff_hot_1v62 | 71.91 | 417.1 | 42.13 | 29.78 | -1.0 % | 87.6, 79.0 | 3.97 | 0.424 | 5.68 | 107.4 |
-| ff_cold_rc_high | 76.86 | 341.0 | 47.75 | 29.11 | -3.0 % | 84.7, 70.2 | 3.99 | 0.305 | 3.57 | 134.1 |
-| ff_hot_rc_high | 76.10 | 295.1 | 46.65 | 29.45 | -1.5 % | 88.7, 75.9 | 3.99 | 0.414 | 4.55 | 138.2 |
-| ss_cold_rc_low | 73.10 | 545.6 | 43.97 | 29.13 | -12.1 % | 66.6, 71.2 | 3.92 | 0.323 | 3.75 | 95.4 |
-| ss_hot_rc_low | 71.99 | 502.2 | 42.80 | 29.19 | -4.2 % | 72.6, 70.9 | 3.93 | 0.421 | 5.06 | 66.6 |
-| sf_cold | 75.21 | 467.8 | 44.66 | 30.55 | -8.4 % | 69.2, 71.9 | 3.95 | 0.310 | 3.17 | 112.1 |
-| sf_hot | 74.49 | 429.2 | 44.44 | 30.06 | -3.3 % | 73.8, 71.6 | 3.95 | 0.416 | 4.40 | 120.1 |
-| fs_cold | 75.33 | 450.3 | 47.57 | 27.76 | -3.7 % | 76.2, 66.5 | 3.96 | 0.315 | 3.83 | 128.1 |
-| fs_hot | 74.36 | 394.6 | 45.92 | 28.44 | -2.7 % | 81.8, 69.8 | 3.96 | 0.419 | 4.96 | 106.7 |
+The table below comes from the last run of `make crossed`, on the extracted core of the channel without the rail bypass (section "Gain pin's tail"), with the mode_change and channel_startup benches added to the crossed benches.
 
-Every corner met every binding row and device_margin. High-gain peaking stayed at 0.23 dB or less (ss_cold_rc_low), low-gain peaking at 0.05 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. signoff sim printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high. signoff/pending lists it.
+| corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) | into 2 mV (us) | into 10 mV (ns) | start-up (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 77.40 | 408.8 | 46.94 | 30.46 | -2.3 % | 73.9, 65.6 | 3.97 | 0.325 | 5.04 | 145.1 | 0.301 | 6.32 | 7.89 |
+| ff_hot_1v62 | 71.75 | 413.9 | 42.78 | 28.97 | -3.2 % | 87.5, 82.0 | 3.97 | 0.424 | 5.68 | 107.2 | 0.140 | 3.69 | 5.41 |
+| ff_cold_rc_high | 76.77 | 336.9 | 46.50 | 30.27 | -2.0 % | 84.5, 73.7 | 3.99 | 0.305 | 3.57 | 133.9 | 0.244 | 3.88 | 8.46 |
+| ff_hot_rc_high | 75.96 | 291.7 | 46.23 | 29.73 | -3.2 % | 88.6, 79.9 | 3.99 | 0.414 | 4.55 | 137.9 | 0.233 | 4.49 | 9.17 |
+| ss_cold_rc_low | 72.94 | 543.0 | 43.49 | 29.45 | -11.8 % | 66.8, 71.8 | 3.92 | 0.323 | 3.75 | 95.4 | 0.160 | 5.61 | 4.81 |
+| ss_hot_rc_low | 71.77 | 499.6 | 43.29 | 28.48 | -6.4 % | 72.7, 72.4 | 3.93 | 0.422 | 5.06 | 66.9 | 0.149 | 3.97 | 5.26 |
+| sf_cold | 75.11 | 465.1 | 44.28 | 30.83 | -8.0 % | 69.2, 70.5 | 3.95 | 0.309 | 3.17 | 112.1 | 0.201 | 3.62 | 6.39 |
+| sf_hot | 74.34 | 426.4 | 44.72 | 29.61 | -4.9 % | 73.8, 73.1 | 3.95 | 0.416 | 4.40 | 119.7 | 0.192 | 3.95 | 7.04 |
+| fs_cold | 75.18 | 444.8 | 46.11 | 29.07 | -4.0 % | 76.3, 69.7 | 3.96 | 0.315 | 3.82 | 128.5 | 0.199 | 3.88 | 6.56 |
+| fs_hot | 74.16 | 389.9 | 45.55 | 28.62 | -5.5 % | 81.9, 73.1 | 3.96 | 0.420 | 4.96 | 107.3 | 0.192 | 4.55 | 7.10 |
+
+Every corner met every binding row, device_margin, mode_change, mode_change_glitch and channel_startup. High-gain peaking stayed at 0.21 dB or less (ss_cold_rc_low), low-gain peaking at 0.011 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. The channel's start-up is longest at ff_hot_rc_high, 9.17 us against the row's 10 us. signoff sim printed one row as missed, the stretch row bandwidth_stretch, at 291.7 MHz at ff_hot_rc_high, 3.4 MHz below the run before the gain stage changed. signoff/pending lists it. The fs_cold corner, where the low-gain switch was mended, is held in CI by signoff/rx_channel_mended.toml, with the rows tz_low_fs_cold and low_gain_pulse_fs_cold.
 
 ### Low-gain switch at fs_cold
 
