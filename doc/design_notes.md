@@ -4,7 +4,7 @@ Each note records a design failure met while the channel was built and its core 
 
 ## Low-gain switch well bridged Rf
 
-With its p-well tied to its source in both states, the switch's drain junction sat across Rf while the switch was open. The input stage alone lost half its high-gain bandwidth (1.04 GHz without the switch, 0.54 GHz with it, tt, plain ngspice on vcf_tia with an ideal bias). The well is now tied to its source only while the switch is closed and to vss while it is open, through two small switches. At the channel level `make switch-load` read 2.8 % of high-gain bandwidth lost with the estimated wire loads of that time. Without them the switch devices now raise the bandwidth by 5.6 % (see "Switch loading on the schematic").
+With its p-well tied to its source in both states, the switch's drain junction sat across Rf while the switch was open. The input stage alone lost half its high-gain bandwidth (1.04 GHz without the switch, 0.54 GHz with it, tt, plain ngspice on vcf_tia with an ideal bias). The well is now tied to its source only while the switch is closed and to vss while it is open, through two small switches. At the channel level `make switch-load` read 2.8 % of high-gain bandwidth lost with the estimated wire loads of that time. Without them the switch devices raised the bandwidth by up to 5.6 % (see "Switch loading on the schematic" and "Switch loading with the degenerated pair").
 
 ## Kit model of the deep n-well junction
 
@@ -82,7 +82,7 @@ Every row met on the schematic stayed met with the extracted core in place (`sig
 
 ## Switch loading on the schematic
 
-`make switch-load` compares the high-gain bandwidth with and without the low-gain switch. The drawn core has no variant without its switch, so both runs now take the schematic. Without the estimated wire loads the switch raises the bandwidth instead of lowering it: 591.9 MHz with it against 561.0 MHz without it at tt, a change of 5.5 %. The target fails its 5 % band on the side of a gain. A likely cause is that the switch's junctions add capacitance at iin (through the 100 ohm part of Rf_lg) and at tia, which raises the input stage's Q enough to offset the roll-off of the later poles, but no run has confirmed it. The band is left as it is, and the result stands as a recorded miss. With the rail filter, the lvt followers and the pfet beside the switch, the variant leaves out both switch devices, and `make switch-load` reads 570.5 MHz with them against 540.4 MHz without them at tt, a change of 5.6 %.
+`make switch-load` compares the high-gain bandwidth with and without the low-gain switch. The drawn core has no variant without its switch, so both runs now take the schematic. Without the estimated wire loads the switch raises the bandwidth instead of lowering it: 591.9 MHz with it against 561.0 MHz without it at tt, a change of 5.5 %. The target fails its 5 % band on the side of a gain. A likely cause is that the switch's junctions add capacitance at iin (through the 100 ohm part of Rf_lg) and at tia, which raises the input stage's Q enough to offset the roll-off of the later poles, but no run has confirmed it. The band is left as it is, and the result stands as a recorded miss. With the rail filter, the lvt followers and the pfet beside the switch, the variant leaves out both switch devices, and `make switch-load` read 570.5 MHz with them against 540.4 MHz without them at tt, a change of 5.6 %. "Switch loading with the degenerated pair" gives the present figures and the cause.
 
 ## Model
 
@@ -121,24 +121,24 @@ A copy of the tt run deck with extra measurements, not kept, shows how the outpu
 
 The noise_breakdown deck runs the noise bench's analysis with a summary count of one (`noise v(outp,outn) ipd dec 50 1e6 1e9 1`). With that count, ngspice 45 adds every device's integrated output noise to the integrated noise plot, in V rms unless sqrnoise is set. A MOS device appears as onoise_total.m.PATH and a resistor as onoise_total_r.PATH (each sky130 resistor as a body and a head), and the parts of a device (id, 1overf, thermal and others) follow its name. Without the count the plot holds onoise_total alone. The deck writes the plot with `print all` into contributions.txt in its run folder, and the script adds the devices' powers line by line and divides the square root of each sum by the 20 MHz transimpedance. The script fails if its lines do not add up to ngspice's own total within 0.5 %.
 
-The table comes from `make noise-breakdown` on the channel with Mp1's filtered rail, the pfet beside the low-gain switch and the lvt followers.
+The table comes from `make noise-breakdown` on the present channel (degenerated gain-stage pair, rail bypass held off, xc1 at 3.5 um, commit f1b6a19).
 
 | line | tt (nA rms) | ss_hot (nA rms) | budget (nA rms) | within 20 % |
 |---|---|---|---|---|
-| Rf | 64.6 | 61.6 | 55 | yes at both (+17 %, +12 %) |
-| Mp1, Mn2, Mn3, Mp4 | 81.7 | 84.2 | 55 | no at both (+49 %, +53 %) |
-| Rg | 38.1 | 37.8 | 40 | yes at both |
-| gain stage | 91.9 | 85.1 | 80 | yes at both (+15 %, +6 %) |
-| followers | 17.8 | 18.3 | 20 | yes at both (-11 %, -8 %) |
+| Rf | 66.6 | 63.6 | 55 | no at tt (+21 %), yes at ss_hot (+16 %) |
+| Mp1, Mn2, Mn3, Mp4 | 85.9 | 89.0 | 55 | no at both (+56 %, +62 %) |
+| Rg | 40.2 | 40.0 | 40 | yes at both |
+| gain stage | 95.5 | 89.2 | 80 | yes at both (+19 %, +11 %) |
+| followers | 18.1 | 18.9 | 20 | yes at both (-9 %, -6 %) |
 | Rb and Rs | 25.4 | 20.2 | 25 | yes at both (+2 %, -19 %) |
 | bias | 11.4 | 8.4 | none | |
-| low-gain switch and Rf_lg | 17.1 | 18.6 | none | |
-| fixture (20 ohm, gain pin) | 18.0 | 15.8 | none | |
-| other (the rail's filter and bypass) | 1.5 | 1.4 | none | |
-| total, root-sum-square | 149.9 | 144.8 | 125 | |
-| noise bench in_rms_na | 149.9 | 144.8 | | |
+| low-gain switch and Rf_lg | 18.1 | 19.9 | none | |
+| fixture (20 ohm, gain pin) | 19.0 | 16.8 | none | |
+| other (the pfet beside the switch, the rail's filter) | 1.6 | 1.5 | none | |
+| total, root-sum-square | 156.0 | 151.8 | 125 | |
+| noise bench in_rms_na | 156.0 | 151.8 | | |
 
-The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 60.0 nA at tt, Mn3 42.4 nA, Mp1 25.4 nA and Mp4 25.3 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 61.2 and 59.6 nA and the loads 23.2 nA each. The followers came within their budget when they moved to lvt devices at twice the width (27.5 nA at tt before). The rail's filter and its bypass add 1.5 nA at tt. Three lines that the plan did not budget add about 27 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
+The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 63.0 nA at tt, Mn3 44.5 nA, Mp1 26.8 nA and Mp4 26.7 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 63.0 and 62.0 nA and the loads 24.4 and 24.3 nA. The followers came within their budget when they moved to lvt devices at twice the width (27.5 nA at tt before). The other line is mostly the pfet beside the low-gain switch (1.4 nA at ss_hot), which scripts/noise_breakdown.py does not list under the switch, and the rail's filter adds about 0.5 nA. Three lines that the plan did not budget add about 29 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
 
 The deck prints in_rms_na and the transimpedance as figures. The device list stays in the run folder, because device names are not figures, and `make noise-breakdown` prints every device of 5 nA or more under its line.
 
@@ -432,7 +432,7 @@ The table below comes from the last run of `make crossed`, on the extracted core
 | fs_cold | 75.33 | 450.3 | 47.57 | 27.76 | -3.7 % | 76.2, 66.5 | 3.96 | 0.315 | 3.83 | 128.1 |
 | fs_hot | 74.36 | 394.6 | 45.92 | 28.44 | -2.7 % | 81.8, 69.8 | 3.96 | 0.419 | 4.96 | 106.7 |
 
-Every corner met every binding row and device_margin. High-gain peaking stayed at 0.23 dB or less (ss_cold_rc_low), low-gain peaking at 0.05 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. signoff sim printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high. signoff/pending lists it.
+Every corner met every binding row and device_margin. High-gain peaking stayed at 0.23 dB or less (ss_cold_rc_low), low-gain peaking at 0.05 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. signoff sim printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high. "Bandwidth stretch at ff_hot_rc_high" describes how it was met.
 
 ### Low-gain switch at fs_cold
 
@@ -704,3 +704,74 @@ The sign-off extraction carries no resistance, so there the changes only add cap
 ### Runs
 
 `signoff run signoff/rx_core.toml` ends SIGNOFF PASS, with core_converter_pole at 0.746 MHz at ff_cold (0.437 to 0.746 MHz) and the planted Rs fault caught at 1.469 MHz. The whole channel sign-off, the crossed corners other than fs_cold, and the mirrored arrays of the abutment check were not run. The tia and fb pins reach the left edge, as iin does, so two cores mirrored about that edge join all three. The nodal solutions and the shorted copies of netlists used scripts outside the project, which are not kept.
+
+## Input-device noise against its budget
+
+The design review budgets Mp1, Mn2, Mn3 and Mp4 together at 55 nA rms, and `make noise-breakdown` (schematic) must read that line within 20 %, so at 66 nA or less, at tt and at ss_hot. On the channel at commit f4e2b70 the line read 81.5 nA at tt and 83.8 nA at ss_hot. With xc1 at 3.5 um (see "Bandwidth stretch at ff_hot_rc_high") it reads 85.9 and 89.0 nA, and Rf reads 66.6 nA at tt, just outside its own band, where it read 64.5 nA before. The attempts below ran from configurations under build/trials/NAME/ that equal benches/characterisation.toml with `schematic` pointed at a copy of cells/ in that folder, and each figure comes from `signoff sim build/trials/NAME/char.toml noise_breakdown --corner CORNER --schematic` followed by scripts/noise_breakdown.py on that run's contributions.txt. These scratch configurations are not kept.
+
+### Cause
+
+The four devices reach iin as their noise voltage times the admittance of the input node, which the 0.5 pF photodiode and Mp1's 0.1 pF set, so their input-referred density rises with frequency until the channel rolls off. A copy of the noise_breakdown deck that integrates to lower frequencies (schematic, tt, commit f4e2b70) reads the line at 23.4, 42.4, 59.3, 74.0 and 81.5 nA up to 200, 400, 600 and 800 MHz and 1 GHz, and Rf at 37.1, 50.9, 58.4, 62.9 and 64.5 nA. More than half of the line's power therefore lies above 600 MHz, beyond the channel's -3 dB point of 569 MHz on the schematic. An operating point of the same schematic gives gm of 7.4, 3.7, 3.6 and 3.0 mS for Mn2, Mn3, Mp1 and Mp4 at tt, so for each mS of gm the two nfet_01v8 devices at L 0.15 put out about 2.5 times the noise power of the pfets. Longer NMOS devices at the same current density (L 0.25, 0.3 and 0.5 on a copy) read 91 to 99 nA, because the input stage's higher gain widened its own bandwidth. The line needs about 40 % less noise power, which comes only with a narrower noise bandwidth or with more transconductance in the input stage.
+
+### Attempts
+
+| attempt | change | line at tt, ss_hot | other effects | kept |
+|---|---|---|---|---|
+| 1 | Mp4's current raised from 0.61 mA to 1.16 and 1.49 mA at tt, by narrowing xm11 in beta_bias from 3.97 um to 2.0 and 1.5 um (build/trials/nb_xm11_2.0, nb_xm11_1.5) | 84.2, 85.5 nA and 82.9, 83.0 nA | Mp1's current falls from 0.89 to 0.74 mA and the NMOS current rises | no, the line is not met |
+| 2 | xc1 at 5.5 um in the gain stage (build/trials/nb_xc1_5.5) | 64.3, 64.3 nA | Rg falls to 29.4 and 28.4 nA, outside its band on the low side. The extracted noise row reads 121.3, 93.6, 112.1, 129.2 and 162.2 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, 14 to 16 % under the channel's figures. The bandwidth reads 291.7 MHz at ss_hot and 226.6 MHz at ff_hot_rc_high | no, outside the 5 % noise band, and the stretch bandwidth is lost |
+| 3 | Mp1, Mn2, Mn3 and Mp4 at 2.5 times their width and fingers, a copy of the drawn core (build/trials/k_scale_2.5) | 65.0, 68.8 nA | Rb and Rs fall to 19.7 nA at ss_hot (-21 %). Power rises from 5.37 to 8.45 mW at tt and the bandwidth falls from 605 to 533 MHz (`signoff sim build/trials/k_scale_2.5/signoff.toml ac idle --corner tt --schematic`) | no, not met at ss_hot, and a trial on the core only |
+
+The extracted figures of attempt 2 come from `signoff sim build/trials/nb_xc1_5.5/signoff.toml noise --corner CORNER` and `ac --corner CORNER`, and from the crossed configuration beside it for ff_hot_rc_high.
+
+### Conclusion
+
+The line stays open. Every change that brings it within 66 nA either narrows the noise bandwidth, which takes another line out of its band and the channel's noise more than 5 % under its present figures, or grows the input stage far beyond the drawn core. The plan's lines add up to 125 nA, while the noise row reads 146 to 188 nA on the extracted core, so the budget itself would have to change before the line can be met. signoff/pending keeps the item.
+
+## Switch loading with the degenerated pair
+
+`make switch-load` (schematic, both runs on `signoff sim signoff/rx_channel.toml ac --corner tt --schematic`) read 568.3 MHz with the switch devices against 545.9 MHz without them at commit f4e2b70, a change of 4.1 %, and 605.2 against 604.6 MHz at commit f1b6a19, with xc1 at 3.5 um, a change of 0.1 %. Both are within the 5 % band, so the item is met and signoff/pending no longer lists it. No attempt was needed.
+
+### Cause
+
+A diagnostic AC deck on copies of the schematic at tt (build/trials/sw_with_3.9, sw_without_3.9 and the same at 3.5 um, not kept) reads the input stage's response (tia over the photocurrent) against its value at 20 MHz.
+
+| switch devices | 320 MHz | 520 MHz | 620 MHz | 820 MHz | 1020 MHz | -3 dB point |
+|---|---|---|---|---|---|---|
+| present | +0.39 dB | +0.16 dB | -0.47 dB | -2.68 dB | -5.36 dB | 845 MHz |
+| left out | -0.06 dB | -0.23 dB | -0.38 dB | -0.91 dB | -1.77 dB | 1.23 GHz |
+
+Both rows hold within 0.01 dB for either size of xc1.
+
+The capacitance of the open switch devices lifts the input stage by a few tenths of a dB within the band and makes it fall faster above it, and the two responses cross near 600 MHz. The channel's -3 dB point lies where the gain stage's pole puts it. With xc1 at 3.9 um (pole 567 MHz) it fell below the crossing, where the lift still adds bandwidth, and with 3.5 um (643 MHz) it falls at the crossing, so both variants read alike. The figure therefore follows the gain stage's pole more than the switch, and the switch costs no bandwidth at tt. This confirms the cause that "Switch loading on the schematic" gave as likely.
+
+## Bandwidth stretch at ff_hot_rc_high
+
+`signoff sim benches/crossed.toml ac --corner ff_hot_rc_high` (extracted core) read 291.7 MHz at commit f4e2b70, against the 300 MHz of the stretch row. The binding 200 MHz row held there.
+
+### Cause
+
+A diagnostic AC deck on the extracted core (build/trials/base/crossed_char.toml, not kept) puts the -3 dB point of the input stage (tia over the photocurrent) at 404 MHz and that of the gain stage (midp - midn over inp - inn) at 431 MHz at ff_hot_rc_high, against 576 and 567 MHz at tt. The followers add no pole below 5 GHz. High resistors raise Rf and the gain stage's loads, and high capacitors raise xc1, so both poles fall together. xc1 had grown from 3.3 to 3.9 um when the low-gain shunts left the gain stage, and only the gain stage's pole can move outside the drawn core. Its cost is noise, because the noise row integrates to 1 GHz.
+
+| xc1 | bandwidth at ff_hot_rc_high | noise at tt, ss_cold, ss_hot, ff_cold, ff_hot |
+|---|---|---|
+| 3.9 um (f4e2b70) | 291.7 MHz | 141.2, 111.0, 133.0, 145.6, 183.3 nA |
+| 3.6 um | 303.6 MHz | 145.0, 114.4, 137.2, 148.5, 187.0 nA |
+| 3.5 um | 307.4 MHz | 146.2, 115.5, 138.5, 149.4, 188.2 nA |
+| 3.4 um | 311.2 MHz | 147.4, 116.6, 139.9, 150.3, 189.4 nA |
+| 3.3 um | 315.0 MHz | 148.6 nA at tt |
+
+The noise figures come from `signoff sim build/trials/xc1_W/signoff.toml noise --corner CORNER` on the extracted core, and the bandwidth from the crossed configuration beside it. At 3.4 um ss_cold and ss_hot lie 5.1 and 5.2 % above the figures at f4e2b70, and at 3.3 um tt lies 5.2 % above, outside the 5 % band.
+
+### Attempts
+
+| attempt | change | bandwidth at ff_hot_rc_high | other effects | kept |
+|---|---|---|---|---|
+| 1 | followers at W 30 and W 20 um in place of 40 um (build/trials/sf_w30, sf_w20) | 296.7 and 301.7 MHz | at W 20 the op bench reads a least margin of 9.7 mV at ss_hot_rc_low (`signoff sim build/trials/sf_w20/crossed.toml op --corner ss_hot_rc_low`), under the 50 mV device-margin goal that the wider followers were drawn for | no |
+| 2 | gain-stage tail sinks at W 20 um, loads at l 26.2 um and the vcm replica's source xm13 at W 80 um (build/trials/gs_i20_l26.2) | 317.6 MHz | noise rises by 1.7 to 4.8 %, tz_hg at tt falls from 74.80 to 74.36 dBOhm and the tail rises from 0.38 to 0.49 V at tt. Every other row was not run | no, it changes more of the channel than attempt 3 for the same noise |
+| 3 | xc1 at 3.5 um (build/trials/xc1_3.5, then cells/gain_stage.spice) | 307.4 MHz | noise rises by 2.6 to 4.1 % | yes |
+
+`signoff run signoff/rx_channel.toml` on the channel with attempt 3 ends SIGNOFF PASS at commit f1b6a19. Every row is met at the five corners, and the noise row reads 146.2, 115.5, 138.5, 149.4 and 188.2 nA, 3.5, 4.1, 4.1, 2.6 and 2.7 % above the figures at f4e2b70. The high-gain bandwidth reads 455.9, 422.0, 388.2, 475.3 and 420.3 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot, and high-gain peaking 0.052 dB or less. `signoff sim benches/crossed.toml ac --corner ff_hot_rc_high` reads 307.4 MHz, and the same configuration's ac, pulse_hg, pulse_lg and loop benches meet every row at all ten crossed corners, with the largest high-gain peaking at 0.29 dB (ss_cold_rc_low). The capacitor carries no DC, so the idle, op and startup benches do not change.
+
+### Conclusion
+
+The row is met, and signoff/pending no longer lists it. The price is the Rf line of the noise breakdown, which moves from 64.5 to 66.6 nA at tt, 21 % over its budget of 55 nA, so the open noise budget now misses on two lines at tt (see "Input-device noise against its budget"). Every xc1 that meets the row moves Rf out of its band, and 3.9 um brings it back.
