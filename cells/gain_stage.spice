@@ -23,7 +23,8 @@ xr1 vdd outp vss sky130_fd_pr__res_high_po w=4 l=31.96
 xr2 vdd outn vss sky130_fd_pr__res_high_po w=4 l=31.96
 
 * Limit the bandwidth
-* The noise row integrates up to 1 GHz, so about 27 fF across the outputs holds the stage's pole near 640 MHz at tt (model bench).
+* The noise row integrates up to 1 GHz, so about 29 fF across the outputs holds the stage's pole near 610 MHz at tt (model bench).
 * At 3.9 um the high-gain bandwidth at ff, 1.62 V, 85 C with high resistors fell to 292 MHz, under the 300 MHz stretch row.
-xc1 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* Below 3.65 um Rf's noise at tt leaves its 20 % band in the design review's breakdown.
+xc1 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 .ends gain_stage
