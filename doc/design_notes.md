@@ -121,24 +121,24 @@ A copy of the tt run deck with extra measurements, not kept, shows how the outpu
 
 The noise_breakdown deck runs the noise bench's analysis with a summary count of one (`noise v(outp,outn) ipd dec 50 1e6 1e9 1`). With that count, ngspice 45 adds every device's integrated output noise to the integrated noise plot, in V rms unless sqrnoise is set. A MOS device appears as onoise_total.m.PATH and a resistor as onoise_total_r.PATH (each sky130 resistor as a body and a head), and the parts of a device (id, 1overf, thermal and others) follow its name. Without the count the plot holds onoise_total alone. The deck writes the plot with `print all` into contributions.txt in its run folder, and the script adds the devices' powers line by line and divides the square root of each sum by the 20 MHz transimpedance. The script fails if its lines do not add up to ngspice's own total within 0.5 %.
 
-The table comes from `make noise-breakdown` on the present channel (degenerated gain-stage pair, rail bypass held off, xc1 at 3.5 um, commit f1b6a19).
+The table comes from `make noise-breakdown` on the present channel (degenerated gain-stage pair, rail bypass held off, xc1 at 3.65 um, commit 1839c65).
 
 | line | tt (nA rms) | ss_hot (nA rms) | budget (nA rms) | within 20 % |
 |---|---|---|---|---|
-| Rf | 66.6 | 63.6 | 55 | no at tt (+21 %), yes at ss_hot (+16 %) |
-| Mp1, Mn2, Mn3, Mp4 | 85.9 | 89.0 | 55 | no at both (+56 %, +62 %) |
-| Rg | 40.2 | 40.0 | 40 | yes at both |
-| gain stage | 95.5 | 89.2 | 80 | yes at both (+19 %, +11 %) |
-| followers | 18.1 | 18.9 | 20 | yes at both (-9 %, -6 %) |
+| Rf | 65.8 | 62.8 | 55 | yes at both (+20 %, +14 %) |
+| Mp1, Mn2, Mn3, Mp4 | 84.2 | 87.0 | 55 | no at both (+53 %, +58 %) |
+| Rg | 39.4 | 39.1 | 40 | yes at both |
+| gain stage | 94.3 | 87.8 | 80 | yes at both (+18 %, +10 %) |
+| followers | 18.1 | 18.8 | 20 | yes at both (-9 %, -6 %) |
 | Rb and Rs | 25.4 | 20.2 | 25 | yes at both (+2 %, -19 %) |
 | bias | 11.4 | 8.4 | none | |
-| low-gain switch and Rf_lg | 18.1 | 19.9 | none | |
-| fixture (20 ohm, gain pin) | 19.0 | 16.8 | none | |
-| other (the pfet beside the switch, the rail's filter) | 1.6 | 1.5 | none | |
-| total, root-sum-square | 156.0 | 151.8 | 125 | |
-| noise bench in_rms_na | 156.0 | 151.8 | | |
+| low-gain switch and Rf_lg | 17.8 | 19.5 | none | |
+| fixture (20 ohm, gain pin) | 18.6 | 16.4 | none | |
+| other (the pfet beside the switch, the rail's filter) | 1.5 | 1.4 | none | |
+| total, root-sum-square | 153.8 | 149.1 | 125 | |
+| noise bench in_rms_na | 153.8 | 149.2 | | |
 
-The total equals the noise bench's figure at both corners. Within the input-stage line Mn2 gives 63.0 nA at tt, Mn3 44.5 nA, Mp1 26.8 nA and Mp4 26.7 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 63.0 and 62.0 nA and the loads 24.4 and 24.3 nA. The followers came within their budget when they moved to lvt devices at twice the width (27.5 nA at tt before). The other line is mostly the pfet beside the low-gain switch (1.4 nA at ss_hot), which scripts/noise_breakdown.py does not list under the switch, and the rail's filter adds about 0.5 nA. Three lines that the plan did not budget add about 29 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
+The total equals the noise bench's figure at both corners within 0.1 nA. Within the input-stage line Mn2 gives 61.8 nA at tt, Mn3 43.7 nA, Mp1 26.3 nA and Mp4 26.1 nA, so the two NMOS devices carry the miss. In the gain stage the pair gives 62.3 and 61.2 nA and the loads 24.1 and 24.0 nA. The followers came within their budget when they moved to lvt devices at twice the width (27.5 nA at tt before). The other line is mostly the pfet beside the low-gain switch, which scripts/noise_breakdown.py does not list under the switch, and the rail's filter gives about 0.5 nA of it. Three lines that the plan did not budget add about 28 nA at tt. The photodiode fixture's 20 ohm series resistor is no part of the channel, but the noise row's figure includes it. In high gain Mng (the switch's gate pull-down) and Mbg (its well tie) give about 10 nA each, although the switch is open. No run has traced their path to the output.
 
 The deck prints in_rms_na and the transimpedance as figures. The device list stays in the run folder, because device names are not figures, and `make noise-breakdown` prints every device of 5 nA or more under its line.
 
@@ -707,33 +707,33 @@ The sign-off extraction carries no resistance, so there the changes only add cap
 
 ## Input-device noise against its budget
 
-The design review budgets Mp1, Mn2, Mn3 and Mp4 together at 55 nA rms, and `make noise-breakdown` (schematic) must read that line within 20 %, so at 66 nA or less, at tt and at ss_hot. On the channel at commit f4e2b70 the line read 81.5 nA at tt and 83.8 nA at ss_hot. With xc1 at 3.5 um (see "Bandwidth stretch at ff_hot_rc_high") it reads 85.9 and 89.0 nA, and Rf reads 66.6 nA at tt, just outside its own band, where it read 64.5 nA before. The attempts below ran from configurations under build/trials/NAME/ that equal benches/characterisation.toml with `schematic` pointed at a copy of cells/ in that folder, and each figure comes from `signoff sim build/trials/NAME/char.toml noise_breakdown --corner CORNER --schematic` followed by scripts/noise_breakdown.py on that run's contributions.txt. These scratch configurations are not kept.
+The design review budgets Mp1, Mn2, Mn3 and Mp4 together at 55 nA rms, and `make noise-breakdown` (schematic) must read that line within 20 %, so at 66 nA or less, at tt and at ss_hot. On the channel at commit f4e2b70 the line read 81.5 nA at tt and 83.8 nA at ss_hot. With xc1 at 3.65 um (see "Bandwidth stretch at ff_hot_rc_high") it reads 84.2 and 87.0 nA at commit 1839c65, and Rf reads 65.8 nA at tt, 19.6 % over its budget, where it read 64.5 nA before. The attempts below ran from configurations under build/trials/NAME/ that equal benches/characterisation.toml with `schematic` pointed at a copy of cells/ in that folder, taken at commit 1839c65. Each figure comes from `signoff sim build/trials/NAME/char.toml noise_breakdown --corner CORNER --schematic` followed by scripts/noise_breakdown.py on that run's contributions.txt. These scratch configurations are not kept.
 
 ### Cause
 
-The four devices reach iin as their noise voltage times the admittance of the input node, which the 0.5 pF photodiode and Mp1's 0.1 pF set, so their input-referred density rises with frequency until the channel rolls off. A copy of the noise_breakdown deck that integrates to lower frequencies (schematic, tt, commit f4e2b70) reads the line at 23.4, 42.4, 59.3, 74.0 and 81.5 nA up to 200, 400, 600 and 800 MHz and 1 GHz, and Rf at 37.1, 50.9, 58.4, 62.9 and 64.5 nA. More than half of the line's power therefore lies above 600 MHz, beyond the channel's -3 dB point of 569 MHz on the schematic. An operating point of the same schematic gives gm of 7.4, 3.7, 3.6 and 3.0 mS for Mn2, Mn3, Mp1 and Mp4 at tt, so for each mS of gm the two nfet_01v8 devices at L 0.15 put out about 2.5 times the noise power of the pfets. Longer NMOS devices at the same current density (L 0.25, 0.3 and 0.5 on a copy) read 91 to 99 nA, because the input stage's higher gain widened its own bandwidth. The line needs about 40 % less noise power, which comes only with a narrower noise bandwidth or with more transconductance in the input stage.
+The four devices reach iin as their noise voltage times the admittance of the input node, which the 0.5 pF photodiode and Mp1's 0.1 pF set, so their input-referred density rises with frequency until the channel rolls off. A copy of the noise_breakdown deck that integrates to lower frequencies (schematic, tt, commit f4e2b70) reads the line at 23.4, 42.4, 59.3, 74.0 and 81.5 nA up to 200, 400, 600 and 800 MHz and 1 GHz, and Rf at 37.1, 50.9, 58.4, 62.9 and 64.5 nA. More than half of the line's power therefore lies above 600 MHz, beyond the channel's -3 dB point of 569 MHz on that schematic. An operating point of the same schematic gives gm of 7.4, 3.7, 3.6 and 3.0 mS for Mn2, Mn3, Mp1 and Mp4 at tt, so for each mS of gm the two nfet_01v8 devices at L 0.15 put out about 2.5 times the noise power of the pfets. Longer NMOS devices at the same current density (L 0.25, 0.3 and 0.5 on copies of that commit) read 91 to 99 nA, because the input stage's higher gain widened its own bandwidth. The line needs about 40 % less noise power, which comes only with a narrower noise bandwidth or with more transconductance in the input stage.
 
 ### Attempts
 
 | attempt | change | line at tt, ss_hot | other effects | kept |
 |---|---|---|---|---|
-| 1 | Mp4's current raised from 0.61 mA to 1.16 and 1.49 mA at tt, by narrowing xm11 in beta_bias from 3.97 um to 2.0 and 1.5 um (build/trials/nb_xm11_2.0, nb_xm11_1.5) | 84.2, 85.5 nA and 82.9, 83.0 nA | Mp1's current falls from 0.89 to 0.74 mA and the NMOS current rises | no, the line is not met |
-| 2 | xc1 at 5.5 um in the gain stage (build/trials/nb_xc1_5.5) | 64.3, 64.3 nA | Rg falls to 29.4 and 28.4 nA, outside its band on the low side. The extracted noise row reads 121.3, 93.6, 112.1, 129.2 and 162.2 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, 14 to 16 % under the channel's figures. The bandwidth reads 291.7 MHz at ss_hot and 226.6 MHz at ff_hot_rc_high | no, outside the 5 % noise band, and the stretch bandwidth is lost |
-| 3 | Mp1, Mn2, Mn3 and Mp4 at 2.5 times their width and fingers, a copy of the drawn core (build/trials/k_scale_2.5) | 65.0, 68.8 nA | Rb and Rs fall to 19.7 nA at ss_hot (-21 %). Power rises from 5.37 to 8.45 mW at tt and the bandwidth falls from 605 to 533 MHz (`signoff sim build/trials/k_scale_2.5/signoff.toml ac idle --corner tt --schematic`) | no, not met at ss_hot, and a trial on the core only |
+| 1 | Mp4's current raised from 0.61 mA to 1.16 and 1.49 mA at tt, by narrowing xm11 in beta_bias from 3.97 um to 2.0 and 1.5 um (build/trials/nb_xm11_2.0, nb_xm11_1.5) | 82.6, 83.6 nA and 81.3, 81.1 nA | Mp1's current falls from 0.89 to 0.74 mA and Mn2's rises from 1.00 to 1.48 mA | no, the line is not met |
+| 2 | xc1 at 5.5 um in the gain stage (build/trials/nb_xc1_5.5) | 64.3, 64.3 nA | Rg falls to 29.4 and 28.4 nA, outside its band on the low side. The extracted noise row reads 121.3, 93.6, 112.1, 129.2 and 162.2 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, 14 to 16 % under the figures at f4e2b70. The bandwidth reads 291.7 MHz at ss_hot and 226.6 MHz at ff_hot_rc_high | no, outside the 5 % noise band, and the stretch bandwidth is lost |
+| 3 | Mp1, Mn2, Mn3 and Mp4 at 2.5 times their width and fingers, a copy of the drawn core (build/trials/k_scale_2.5) | 63.7, 67.2 nA | Rb and Rs fall to 19.7 nA at ss_hot (-21 %). Power rises from 5.37 to 8.45 mW at tt and the bandwidth falls from 592 to 520 MHz (`signoff sim build/trials/k_scale_2.5/signoff.toml ac idle --corner tt --schematic`, against the same on build/trials/base) | no, not met at ss_hot, and a trial on the core only |
 
 The extracted figures of attempt 2 come from `signoff sim build/trials/nb_xc1_5.5/signoff.toml noise --corner CORNER` and `ac --corner CORNER`, and from the crossed configuration beside it for ff_hot_rc_high.
 
 ### Conclusion
 
-The line stays open. Every change that brings it within 66 nA either narrows the noise bandwidth, which takes another line out of its band and the channel's noise more than 5 % under its present figures, or grows the input stage far beyond the drawn core. The plan's lines add up to 125 nA, while the noise row reads 146 to 188 nA on the extracted core, so the budget itself would have to change before the line can be met. signoff/pending keeps the item.
+The line stays open. Every change that brings it within 66 nA either narrows the noise bandwidth, which takes another line out of its band and the channel's noise more than 5 % under its figures at f4e2b70, or grows the input stage far beyond the drawn core. The plan's lines add up to 125 nA, while the noise row reads 144 to 186 nA on the extracted core, so the budget itself would have to change before the line can be met. signoff/pending keeps the item.
 
 ## Switch loading with the degenerated pair
 
-`make switch-load` (schematic, both runs on `signoff sim signoff/rx_channel.toml ac --corner tt --schematic`) read 568.3 MHz with the switch devices against 545.9 MHz without them at commit f4e2b70, a change of 4.1 %, and 605.2 against 604.6 MHz at commit f1b6a19, with xc1 at 3.5 um, a change of 0.1 %. Both are within the 5 % band, so the item is met and signoff/pending no longer lists it. No attempt was needed.
+`make switch-load` (schematic, both runs on `signoff sim signoff/rx_channel.toml ac --corner tt --schematic`) read 568.3 MHz with the switch devices against 545.9 MHz without them at commit f4e2b70, a change of 4.1 %. With xc1 at 3.65 um (commit 1839c65) it reads 591.6 against 582.1 MHz, a change of 1.6 %. Both are within the 5 % band, so the item is met and signoff/pending no longer lists it. No attempt was needed.
 
 ### Cause
 
-A diagnostic AC deck on copies of the schematic at tt (build/trials/sw_with_3.9, sw_without_3.9 and the same at 3.5 um, not kept) reads the input stage's response (tia over the photocurrent) against its value at 20 MHz.
+A diagnostic AC deck on copies of the schematic at tt (build/trials/sw_with_3.9 and sw_without_3.9, and the same at 3.5 um, not kept) reads the input stage's response (tia over the photocurrent) against its value at 20 MHz.
 
 | switch devices | 320 MHz | 520 MHz | 620 MHz | 820 MHz | 1020 MHz | -3 dB point |
 |---|---|---|---|---|---|---|
@@ -742,7 +742,7 @@ A diagnostic AC deck on copies of the schematic at tt (build/trials/sw_with_3.9,
 
 Both rows hold within 0.01 dB for either size of xc1.
 
-The capacitance of the open switch devices lifts the input stage by a few tenths of a dB within the band and makes it fall faster above it, and the two responses cross near 600 MHz. The channel's -3 dB point lies where the gain stage's pole puts it. With xc1 at 3.9 um (pole 567 MHz) it fell below the crossing, where the lift still adds bandwidth, and with 3.5 um (643 MHz) it falls at the crossing, so both variants read alike. The figure therefore follows the gain stage's pole more than the switch, and the switch costs no bandwidth at tt. This confirms the cause that "Switch loading on the schematic" gave as likely.
+The capacitance of the open switch devices lifts the input stage by a few tenths of a dB within the band and makes it fall faster above it, and the two responses cross near 600 MHz. The channel's -3 dB point lies where the gain stage's pole puts it. With xc1 at 3.9 um (stage pole 567 MHz on the same deck) it fell well below the crossing, where the lift still adds bandwidth, and with 3.5 um (643 MHz) it fell at the crossing, where `make switch-load` read 605.2 against 604.6 MHz. The figure therefore follows the gain stage's pole more than the switch, and the switch costs no bandwidth at tt. This confirms the cause that "Switch loading on the schematic" gave as likely.
 
 ## Bandwidth stretch at ff_hot_rc_high
 
@@ -750,28 +750,30 @@ The capacitance of the open switch devices lifts the input stage by a few tenths
 
 ### Cause
 
-A diagnostic AC deck on the extracted core (build/trials/base/crossed_char.toml, not kept) puts the -3 dB point of the input stage (tia over the photocurrent) at 404 MHz and that of the gain stage (midp - midn over inp - inn) at 431 MHz at ff_hot_rc_high, against 576 and 567 MHz at tt. The followers add no pole below 5 GHz. High resistors raise Rf and the gain stage's loads, and high capacitors raise xc1, so both poles fall together. xc1 had grown from 3.3 to 3.9 um when the low-gain shunts left the gain stage, and only the gain stage's pole can move outside the drawn core. Its cost is noise, because the noise row integrates to 1 GHz.
+A diagnostic AC deck on the extracted core (build/trials/base/crossed_char.toml, not kept) puts the -3 dB point of the input stage (tia over the photocurrent) at 404 MHz and that of the gain stage (midp - midn over inp - inn) at 431 MHz at ff_hot_rc_high, against 576 and 567 MHz at tt. The followers add no pole below 5 GHz. High resistors raise Rf and the gain stage's loads, and high capacitors raise xc1, so both poles fall together. xc1 had grown from 3.3 to 3.9 um when the low-gain shunts left the gain stage, and only the gain stage's pole can move outside the drawn core. Its cost is noise, because the noise row integrates to 1 GHz, and the Rf line of the noise breakdown, which the same noise bandwidth sets.
 
-| xc1 | bandwidth at ff_hot_rc_high | noise at tt, ss_cold, ss_hot, ff_cold, ff_hot |
-|---|---|---|
-| 3.9 um (f4e2b70) | 291.7 MHz | 141.2, 111.0, 133.0, 145.6, 183.3 nA |
-| 3.6 um | 303.6 MHz | 145.0, 114.4, 137.2, 148.5, 187.0 nA |
-| 3.5 um | 307.4 MHz | 146.2, 115.5, 138.5, 149.4, 188.2 nA |
-| 3.4 um | 311.2 MHz | 147.4, 116.6, 139.9, 150.3, 189.4 nA |
-| 3.3 um | 315.0 MHz | 148.6 nA at tt |
+| xc1 | bandwidth at ff_hot_rc_high | noise at tt, ss_cold, ss_hot, ff_cold, ff_hot | Rf line at tt |
+|---|---|---|---|
+| 3.9 um (f4e2b70) | 291.7 MHz | 141.2, 111.0, 133.0, 145.6, 183.3 nA | 64.5 nA |
+| 3.7 um | 299.7 MHz | | 65.6 nA |
+| 3.65 um | 301.7 MHz | 144.3, 113.8, 136.5, 148.1, 186.4 nA | 65.8 nA |
+| 3.6 um | 303.6 MHz | 145.0, 114.4, 137.2, 148.5, 187.0 nA | 66.1 nA |
+| 3.5 um | 307.4 MHz | 146.2, 115.5, 138.5, 149.4, 188.2 nA | 66.6 nA |
+| 3.4 um | 311.2 MHz | 147.4, 116.6, 139.9, 150.3, 189.4 nA | |
+| 3.3 um | 315.0 MHz | 148.6 nA at tt | |
 
-The noise figures come from `signoff sim build/trials/xc1_W/signoff.toml noise --corner CORNER` on the extracted core, and the bandwidth from the crossed configuration beside it. At 3.4 um ss_cold and ss_hot lie 5.1 and 5.2 % above the figures at f4e2b70, and at 3.3 um tt lies 5.2 % above, outside the 5 % band.
+The noise figures come from `signoff sim build/trials/xc1_W/signoff.toml noise --corner CORNER` on the extracted core (for 3.65 um from the sign-off below), the bandwidth from the crossed configuration beside it, and the Rf line from the noise_breakdown bench of the same copy (schematic). At 3.4 um ss_cold and ss_hot lie 5.1 and 5.2 % above the figures at f4e2b70, and at 3.3 um tt lies 5.2 % above, outside the 5 % band. From 3.6 um down the Rf line leaves its 20 % band at tt (66.0 nA).
 
 ### Attempts
 
 | attempt | change | bandwidth at ff_hot_rc_high | other effects | kept |
 |---|---|---|---|---|
 | 1 | followers at W 30 and W 20 um in place of 40 um (build/trials/sf_w30, sf_w20) | 296.7 and 301.7 MHz | at W 20 the op bench reads a least margin of 9.7 mV at ss_hot_rc_low (`signoff sim build/trials/sf_w20/crossed.toml op --corner ss_hot_rc_low`), under the 50 mV device-margin goal that the wider followers were drawn for | no |
-| 2 | gain-stage tail sinks at W 20 um, loads at l 26.2 um and the vcm replica's source xm13 at W 80 um (build/trials/gs_i20_l26.2) | 317.6 MHz | noise rises by 1.7 to 4.8 %, tz_hg at tt falls from 74.80 to 74.36 dBOhm and the tail rises from 0.38 to 0.49 V at tt. Every other row was not run | no, it changes more of the channel than attempt 3 for the same noise |
-| 3 | xc1 at 3.5 um (build/trials/xc1_3.5, then cells/gain_stage.spice) | 307.4 MHz | noise rises by 2.6 to 4.1 % | yes |
+| 2 | gain-stage tail sinks at W 20 um, loads at l 26.2 um and the vcm replica's source xm13 at W 80 um (build/trials/gs_i20_l26.2) | 317.6 MHz | noise rises by 1.7 to 4.8 %, tz_hg at tt falls from 74.80 to 74.36 dBOhm and the tail rises from 0.38 to 0.49 V at tt. Every other row was not run | no, it changes more of the channel than attempt 3 for a larger noise cost |
+| 3 | xc1 at 3.5 um, then at 3.65 um (build/trials/xc1_3.5 and xc1_3.65, then cells/gain_stage.spice) | 307.4 and 301.7 MHz | noise rises by 2.6 to 4.1 % at 3.5 um and 1.6 to 2.6 % at 3.65 um. At 3.5 um the Rf line reads 66.6 nA at tt, outside its band | yes, at 3.65 um |
 
-`signoff run signoff/rx_channel.toml` on the channel with attempt 3 ends SIGNOFF PASS at commit f1b6a19. Every row is met at the five corners, and the noise row reads 146.2, 115.5, 138.5, 149.4 and 188.2 nA, 3.5, 4.1, 4.1, 2.6 and 2.7 % above the figures at f4e2b70. The high-gain bandwidth reads 455.9, 422.0, 388.2, 475.3 and 420.3 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot, and high-gain peaking 0.052 dB or less. `signoff sim benches/crossed.toml ac --corner ff_hot_rc_high` reads 307.4 MHz, and the same configuration's ac, pulse_hg, pulse_lg and loop benches meet every row at all ten crossed corners, with the largest high-gain peaking at 0.29 dB (ss_cold_rc_low). The capacitor carries no DC, so the idle, op and startup benches do not change.
+`signoff run signoff/rx_channel.toml` ended SIGNOFF PASS with xc1 at 3.5 um (commit f1b6a19) and again at 3.65 um (commit 1839c65). 3.65 um was kept because it keeps the Rf line within its band. At 3.65 um every row is met at the five corners, and the noise row reads 144.3, 113.8, 136.5, 148.1 and 186.4 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, 2.2, 2.5, 2.6, 1.6 and 1.7 % above the figures at f4e2b70. The high-gain bandwidth reads 448.2, 415.7, 382.1, 467.9 and 414.5 MHz, and high-gain peaking 0.039 dB or less. The model bench puts the gain stage's pole at 610 MHz at tt. `signoff sim benches/crossed.toml ac --corner ff_hot_rc_high` reads 301.7 MHz.
 
 ### Conclusion
 
-The row is met, and signoff/pending no longer lists it. The price is the Rf line of the noise breakdown, which moves from 64.5 to 66.6 nA at tt, 21 % over its budget of 55 nA, so the open noise budget now misses on two lines at tt (see "Input-device noise against its budget"). Every xc1 that meets the row moves Rf out of its band, and 3.9 um brings it back.
+The row is met, and signoff/pending no longer lists it. Its margin is 1.7 MHz, and the Rf line of the noise breakdown has 0.2 nA to its band at tt, so the capacitor can move by no more than about 0.05 um either way without losing one of them.
