@@ -417,22 +417,22 @@ The first run of `make crossed`, on the extracted core after the driver and bias
 | low_gain_pulse | fs_cold | +19.8 % | within 15 % | the same |
 | bandwidth_stretch | ff_hot_rc_high | 298.7 MHz | 300 or more, stretch | the wider followers, see below |
 
-The table below comes from the last run of `make crossed`, on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop).
+The table below comes from the last run of `make crossed`, on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop) with the degenerated gain-stage pair and xc1 at 3.65 um (commit 1839c65).
 
 | corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | 77.51 | 414.2 | 48.29 | 29.23 | -3.1 % | 73.9, 63.9 | 3.97 | 0.325 | 5.04 | 144.9 |
-| ff_hot_1v62 | 71.91 | 417.1 | 42.13 | 29.78 | -1.0 % | 87.6, 79.0 | 3.97 | 0.424 | 5.68 | 107.4 |
-| ff_cold_rc_high | 76.86 | 341.0 | 47.75 | 29.11 | -3.0 % | 84.7, 70.2 | 3.99 | 0.305 | 3.57 | 134.1 |
-| ff_hot_rc_high | 76.10 | 295.1 | 46.65 | 29.45 | -1.5 % | 88.7, 75.9 | 3.99 | 0.414 | 4.55 | 138.2 |
-| ss_cold_rc_low | 73.10 | 545.6 | 43.97 | 29.13 | -12.1 % | 66.6, 71.2 | 3.92 | 0.323 | 3.75 | 95.4 |
-| ss_hot_rc_low | 71.99 | 502.2 | 42.80 | 29.19 | -4.2 % | 72.6, 70.9 | 3.93 | 0.421 | 5.06 | 66.6 |
-| sf_cold | 75.21 | 467.8 | 44.66 | 30.55 | -8.4 % | 69.2, 71.9 | 3.95 | 0.310 | 3.17 | 112.1 |
-| sf_hot | 74.49 | 429.2 | 44.44 | 30.06 | -3.3 % | 73.8, 71.6 | 3.95 | 0.416 | 4.40 | 120.1 |
-| fs_cold | 75.33 | 450.3 | 47.57 | 27.76 | -3.7 % | 76.2, 66.5 | 3.96 | 0.315 | 3.83 | 128.1 |
-| fs_hot | 74.36 | 394.6 | 45.92 | 28.44 | -2.7 % | 81.8, 69.8 | 3.96 | 0.419 | 4.96 | 106.7 |
+| ss_cold_1v98 | 77.40 | 424.3 | 46.94 | 30.46 | -2.2 % | 73.9, 65.6 | 3.97 | 0.325 | 5.04 | 145.1 |
+| ff_hot_1v62 | 71.75 | 423.4 | 42.78 | 28.97 | -3.2 % | 87.5, 82.0 | 3.97 | 0.424 | 5.68 | 107.2 |
+| ff_cold_rc_high | 76.77 | 349.8 | 46.50 | 30.27 | -1.9 % | 84.5, 73.7 | 3.99 | 0.305 | 3.57 | 133.9 |
+| ff_hot_rc_high | 75.96 | 301.7 | 46.23 | 29.73 | -3.2 % | 88.6, 79.9 | 3.99 | 0.414 | 4.55 | 137.9 |
+| ss_cold_rc_low | 72.94 | 552.6 | 43.49 | 29.45 | -11.7 % | 66.8, 71.8 | 3.92 | 0.323 | 3.75 | 95.4 |
+| ss_hot_rc_low | 71.77 | 508.8 | 43.29 | 28.48 | -6.4 % | 72.7, 72.4 | 3.93 | 0.422 | 5.06 | 66.9 |
+| sf_cold | 75.11 | 477.6 | 44.28 | 30.83 | -7.9 % | 69.2, 70.5 | 3.95 | 0.309 | 3.17 | 112.1 |
+| sf_hot | 74.34 | 438.2 | 44.72 | 29.61 | -4.8 % | 73.7, 73.1 | 3.95 | 0.416 | 4.40 | 119.7 |
+| fs_cold | 75.19 | 457.3 | 46.11 | 29.07 | -3.9 % | 76.2, 69.7 | 3.95 | 0.315 | 3.82 | 128.5 |
+| fs_hot | 74.17 | 400.2 | 45.55 | 28.62 | -5.4 % | 81.9, 73.1 | 3.96 | 0.420 | 4.96 | 107.3 |
 
-Every corner met every binding row and device_margin. High-gain peaking stayed at 0.23 dB or less (ss_cold_rc_low), low-gain peaking at 0.05 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. signoff sim printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high. "Bandwidth stretch at ff_hot_rc_high" describes how it was met.
+Every corner met every row and device_margin, and `make crossed` listed no row as not met. High-gain peaking stayed at 0.26 dB or less (ss_cold_rc_low), low-gain peaking at 0.012 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. The run before, on the channel with the shunted gain-stage loads, printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high, and "Bandwidth stretch at ff_hot_rc_high" describes how it was met.
 
 ### Low-gain switch at fs_cold
 
@@ -442,7 +442,7 @@ The fix is xmswp, a pfet_01v8_lvt of W 100 um and L 0.35 um beside the nfet, clo
 
 ### Bandwidth at ff_hot_rc_high
 
-High resistors at ff and 85 C with a 1.62 V supply give the lowest high-gain bandwidth of all the corners run. The copy of the project before the driver change read 307.6 MHz there and the first run 298.7 MHz, so the wider followers cost the stretch row its 300 MHz at this corner, and the extracted pfet's strips and the filter took it to 295.1 MHz. The binding 200 MHz row holds with nearly half to spare, and stretch rows gate nothing. The device-margin goal at the crossed corners needs the wider followers, so they stay.
+High resistors at ff and 85 C with a 1.62 V supply give the lowest high-gain bandwidth of all the corners run. The copy of the project before the driver change read 307.6 MHz there and the first run 298.7 MHz, so the wider followers cost the stretch row its 300 MHz at this corner, and the extracted pfet's strips and the filter took it to 295.1 MHz. The binding 200 MHz row holds with nearly half to spare, and stretch rows gate nothing. The device-margin goal at the crossed corners needs the wider followers, so they stay. A smaller capacitor across the gain stage's outputs now meets the row (see "Bandwidth stretch at ff_hot_rc_high").
 
 ## Layout with the rail filter
 
@@ -711,7 +711,7 @@ The design review budgets Mp1, Mn2, Mn3 and Mp4 together at 55 nA rms, and `make
 
 ### Cause
 
-The four devices reach iin as their noise voltage times the admittance of the input node, which the 0.5 pF photodiode and Mp1's 0.1 pF set, so their input-referred density rises with frequency until the channel rolls off. A copy of the noise_breakdown deck that integrates to lower frequencies (schematic, tt, commit f4e2b70) reads the line at 23.4, 42.4, 59.3, 74.0 and 81.5 nA up to 200, 400, 600 and 800 MHz and 1 GHz, and Rf at 37.1, 50.9, 58.4, 62.9 and 64.5 nA. More than half of the line's power therefore lies above 600 MHz, beyond the channel's -3 dB point of 569 MHz on that schematic. An operating point of the same schematic gives gm of 7.4, 3.7, 3.6 and 3.0 mS for Mn2, Mn3, Mp1 and Mp4 at tt, so for each mS of gm the two nfet_01v8 devices at L 0.15 put out about 2.5 times the noise power of the pfets. Longer NMOS devices at the same current density (L 0.25, 0.3 and 0.5 on copies of that commit) read 91 to 99 nA, because the input stage's higher gain widened its own bandwidth. The line needs about 40 % less noise power, which comes only with a narrower noise bandwidth or with more transconductance in the input stage.
+The four devices reach iin as their noise voltage times the admittance of the input node, which the 0.5 pF photodiode and Mp1's 0.1 pF set, so their input-referred density rises with frequency until the channel rolls off. A copy of the noise_breakdown deck that integrates to lower frequencies (schematic, tt, commit f4e2b70) reads the line at 23.4, 42.4, 59.3, 74.0 and 81.5 nA up to 200, 400, 600 and 800 MHz and 1 GHz, and Rf at 37.1, 50.9, 58.4, 62.9 and 64.5 nA. Close to half of the line's power (47 %) therefore lies above 600 MHz, beyond the channel's -3 dB point of 569 MHz on that schematic, against 18 % of Rf's. An operating point of the same schematic gives gm of 7.4, 3.7, 3.6 and 3.0 mS for Mn2, Mn3, Mp1 and Mp4 at tt, so for each mS of gm the two nfet_01v8 devices at L 0.15 put out about 2.5 times the noise power of the pfets. Longer NMOS devices at the same current density (L 0.25, 0.3 and 0.5 on copies of that commit) read 91 to 99 nA, because the input stage's higher gain widened its own bandwidth. The line needs about 40 % less noise power, which comes only with a narrower noise bandwidth or with more transconductance in the input stage.
 
 ### Attempts
 
@@ -772,7 +772,7 @@ The noise figures come from `signoff sim build/trials/xc1_W/signoff.toml noise -
 | 2 | gain-stage tail sinks at W 20 um, loads at l 26.2 um and the vcm replica's source xm13 at W 80 um (build/trials/gs_i20_l26.2) | 317.6 MHz | noise rises by 1.7 to 4.8 %, tz_hg at tt falls from 74.80 to 74.36 dBOhm and the tail rises from 0.38 to 0.49 V at tt. Every other row was not run | no, it changes more of the channel than attempt 3 for a larger noise cost |
 | 3 | xc1 at 3.5 um, then at 3.65 um (build/trials/xc1_3.5 and xc1_3.65, then cells/gain_stage.spice) | 307.4 and 301.7 MHz | noise rises by 2.6 to 4.1 % at 3.5 um and 1.6 to 2.6 % at 3.65 um. At 3.5 um the Rf line reads 66.6 nA at tt, outside its band | yes, at 3.65 um |
 
-`signoff run signoff/rx_channel.toml` ended SIGNOFF PASS with xc1 at 3.5 um (commit f1b6a19) and again at 3.65 um (commit 1839c65). 3.65 um was kept because it keeps the Rf line within its band. At 3.65 um every row is met at the five corners, and the noise row reads 144.3, 113.8, 136.5, 148.1 and 186.4 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, 2.2, 2.5, 2.6, 1.6 and 1.7 % above the figures at f4e2b70. The high-gain bandwidth reads 448.2, 415.7, 382.1, 467.9 and 414.5 MHz, and high-gain peaking 0.039 dB or less. The model bench puts the gain stage's pole at 610 MHz at tt. `signoff sim benches/crossed.toml ac --corner ff_hot_rc_high` reads 301.7 MHz.
+`signoff run signoff/rx_channel.toml` ended SIGNOFF PASS with xc1 at 3.5 um (commit f1b6a19) and again at 3.65 um (commit 1839c65). 3.65 um was kept because it keeps the Rf line within its band. At 3.65 um every row is met at the five corners, and the noise row reads 144.3, 113.8, 136.5, 148.1 and 186.4 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, 2.2, 2.5, 2.6, 1.6 and 1.7 % above the figures at f4e2b70. The high-gain bandwidth reads 448.2, 415.7, 382.1, 467.9 and 414.5 MHz, and high-gain peaking 0.039 dB or less. The model bench puts the gain stage's pole at 610 MHz at tt. `signoff sim benches/crossed.toml ac --corner ff_hot_rc_high` reads 301.7 MHz, and `make crossed` lists no row as not met at any of the ten crossed corners (see "Crossed corners").
 
 ### Conclusion
 
