@@ -733,15 +733,15 @@ Each attempt below ran on copies of the cells under build/ with copies of the be
 4. Narrow load shunts (1 um) beside the degeneration, for a faster low-gain stage: -13.69 % at ss_cold (extracted), but the shunts' capacitance took 3.4 % of high-gain bandwidth at tt and the outputs' level would step by about 0.2 V between the gains.
 5. Rf_lg1 raised, which raises (gm1 + gm2) Rf_eff and so the input stage's loop gain in low gain, with more degeneration in the gain stage to hold the low-gain transimpedance. On the schematic at ss_cold, Rf_lg1 1.58 times its value with Rd of 10 um read -12.14 %, against -13.86 % for the same channel with Rf_lg1 as it was. A longer Rf_lg1 shorted fb to the gain_hi route in the drawn core, so Rf_lg1 was narrowed from 6 to 3.8 um at its length instead.
 
-The channel keeps attempt 5: the bypass held off, the degenerated gain stage with Rd of 10 um and xc1 of 3.9 um, and Rf_lg1 of 3.8 by 1.775 um. The bypass's row stays drawn with its gates on vdd, because its strips carry vdd up from Mp4 and the rail bus across to Mp1. `signoff run signoff/rx_channel.toml` then ended SIGNOFF PASS on the extracted core with the figures below, and the low-gain pulse read -11.53 % at ss_cold, 0.8 % better than before the change.
+The channel keeps attempt 5: the bypass held off, the degenerated gain stage with Rd of 10 um, and Rf_lg1 of 3.8 by 1.775 um. xc1 kept 3.9 um until the stretch bandwidth at ff_hot_rc_high took it to 3.65 um (section "Bandwidth stretch at ff_hot_rc_high"). The bypass's row stays drawn with its gates on vdd, because its strips carry vdd up from Mp4 and the rail bus across to Mp1. With xc1 at 3.9 um the low-gain pulse read -11.53 % at ss_cold, 0.8 % better than before the change. The table comes from `signoff run signoff/rx_channel.toml` on the final channel (xc1 at 3.65 um), which ended SIGNOFF PASS, on the extracted core. Noise there stands 1.6 to 2.6 % above the channel with the bypass, because of the smaller xc1.
 
 | corner | into 2 mV after the rise (us) | into 10 mV after the rise (ns) | glitch on the rise (mV) | low-gain pulse (%) | noise (nA) |
 |---|---|---|---|---|---|
-| tt | 0.215 | 3.81 | +689 | -2.57 | 141.2 |
-| ss_cold | 0.260 | 6.47 | +610 | -11.53 | 111.0 |
-| ss_hot | 0.250 | 4.67 | +608 | -6.00 | 133.0 |
-| ff_cold | 0.180 | 3.33 | +656 | -0.52 | 145.6 |
-| ff_hot | 0.169 | 3.66 | +717 | -1.35 | 183.3 |
+| tt | 0.215 | 3.78 | +701 | -2.50 | 144.3 |
+| ss_cold | 0.260 | 6.51 | +620 | -11.44 | 113.8 |
+| ss_hot | 0.250 | 4.64 | +613 | -5.94 | 136.5 |
+| ff_cold | 0.180 | 3.30 | +668 | -0.44 | 148.0 |
+| ff_hot | 0.169 | 3.65 | +726 | -1.28 | 186.4 |
 
 The fall into low gain settles into 2 mV within 3 ns at every corner. What remains after the return to high gain is the charge that the switch devices inject into tia, which Cc carries onto inp and the converter then lets go within a few hundred nanoseconds. The model's low-gain transimpedance now reads 0.35 to 0.46 dB below the transistors' (model bench), against 0.02 to 0.06 dB before. The model takes the gain stage in low gain from its own block run, so the likely cause is the converter's coupling in low gain, whose feedthrough term was fitted with the shunted stage, but no run has traced it. The model's row judges high gain, where its error stays under 0.03 dB.
 
