@@ -733,7 +733,7 @@ Each attempt below ran on copies of the cells under build/ with copies of the be
 4. Narrow load shunts (1 um) beside the degeneration, for a faster low-gain stage: -13.69 % at ss_cold (extracted), but the shunts' capacitance took 3.4 % of high-gain bandwidth at tt and the outputs' level would step by about 0.2 V between the gains.
 5. Rf_lg1 raised, which raises (gm1 + gm2) Rf_eff and so the input stage's loop gain in low gain, with more degeneration in the gain stage to hold the low-gain transimpedance. On the schematic at ss_cold, Rf_lg1 1.58 times its value with Rd of 10 um read -12.14 %, against -13.86 % for the same channel with Rf_lg1 as it was. A longer Rf_lg1 shorted fb to the gain_hi route in the drawn core, so Rf_lg1 was narrowed from 6 to 3.8 um at its length instead.
 
-The channel keeps attempt 5: the bypass held off, the degenerated gain stage with Rd of 10 um, and Rf_lg1 of 3.8 by 1.775 um. xc1 kept 3.9 um until the stretch bandwidth at ff_hot_rc_high took it to 3.65 um (section "Bandwidth stretch at ff_hot_rc_high"). The bypass's row stays drawn with its gates on vdd, because its strips carry vdd up from Mp4 and the rail bus across to Mp1. With xc1 at 3.9 um the low-gain pulse read -11.53 % at ss_cold, 0.8 % better than before the change. The table comes from `signoff run signoff/rx_channel.toml` on the final channel (xc1 at 3.65 um), which ended SIGNOFF PASS, on the extracted core. Noise there stands 1.6 to 2.6 % above the channel with the bypass, because of the smaller xc1.
+The channel keeps attempt 5: the bypass held off, the degenerated gain stage with Rd of 10 um, and Rf_lg1 of 3.8 by 1.775 um. xc1 kept 3.9 um until the stretch bandwidth at ff_hot_rc_high took it to 3.65 um (section "Bandwidth stretch at ff_hot_rc_high"). The bypass's row stays drawn with its gates on vdd, because its strips carry vdd up from Mp4 and the rail bus across to Mp1. With xc1 at 3.9 um the low-gain pulse read -11.53 % at ss_cold, 0.8 % better than before the change. The table comes from `signoff run signoff/rx_channel.toml` on the final channel (xc1 at 3.65 um), which ended SIGNOFF PASS, on the extracted core. Noise there stands 1.6 to 2.7 % above that of the channel with the bypass (141.1, 111.1, 132.9, 145.6 and 183.0 nA), because of the smaller xc1.
 
 | corner | into 2 mV after the rise (us) | into 10 mV after the rise (ns) | glitch on the rise (mV) | low-gain pulse (%) | noise (nA) |
 |---|---|---|---|---|---|
