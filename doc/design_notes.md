@@ -419,22 +419,24 @@ The first run of `make crossed`, on the extracted core after the driver and bias
 | low_gain_pulse | fs_cold | +19.8 % | within 15 % | the same |
 | bandwidth_stretch | ff_hot_rc_high | 298.7 MHz | 300 or more, stretch | the wider followers, see below |
 
-The table below comes from the last run of `make crossed`, on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop) with the degenerated gain-stage pair and xc1 at 3.65 um (commit 1839c65).
+The run of `make crossed` on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop) met every binding row and device_margin at every crossed corner, and missed the stretch row bandwidth_stretch at ff_hot_rc_high with 295.1 MHz.
 
-| corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | 77.40 | 424.3 | 46.94 | 30.46 | -2.2 % | 73.9, 65.6 | 3.97 | 0.325 | 5.04 | 145.1 |
-| ff_hot_1v62 | 71.75 | 423.4 | 42.78 | 28.97 | -3.2 % | 87.5, 82.0 | 3.97 | 0.424 | 5.68 | 107.2 |
-| ff_cold_rc_high | 76.77 | 349.8 | 46.50 | 30.27 | -1.9 % | 84.5, 73.7 | 3.99 | 0.305 | 3.57 | 133.9 |
-| ff_hot_rc_high | 75.96 | 301.7 | 46.23 | 29.73 | -3.2 % | 88.6, 79.9 | 3.99 | 0.414 | 4.55 | 137.9 |
-| ss_cold_rc_low | 72.94 | 552.6 | 43.49 | 29.45 | -11.7 % | 66.8, 71.8 | 3.92 | 0.323 | 3.75 | 95.4 |
-| ss_hot_rc_low | 71.77 | 508.8 | 43.29 | 28.48 | -6.4 % | 72.7, 72.4 | 3.93 | 0.422 | 5.06 | 66.9 |
-| sf_cold | 75.11 | 477.6 | 44.28 | 30.83 | -7.9 % | 69.2, 70.5 | 3.95 | 0.309 | 3.17 | 112.1 |
-| sf_hot | 74.34 | 438.2 | 44.72 | 29.61 | -4.8 % | 73.7, 73.1 | 3.95 | 0.416 | 4.40 | 119.7 |
-| fs_cold | 75.19 | 457.3 | 46.11 | 29.07 | -3.9 % | 76.2, 69.7 | 3.95 | 0.315 | 3.82 | 128.5 |
-| fs_hot | 74.17 | 400.2 | 45.55 | 28.62 | -5.4 % | 81.9, 73.1 | 3.96 | 0.420 | 4.96 | 107.3 |
+The table below comes from the last runs of `make crossed`, on the extracted core of the channel without the rail bypass, with the degenerated gain-stage pair and xc1 at 3.65 um (sections "Gain pin's tail" and "Bandwidth stretch at ff_hot_rc_high"). The benches ac to op ran at commit 1839c65, and mode_change and channel_startup, which the crossed benches now include, at commit 88529a8 on the same circuit.
 
-Every corner met every row and device_margin, and `make crossed` listed no row as not met. High-gain peaking stayed at 0.26 dB or less (ss_cold_rc_low), low-gain peaking at 0.012 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. The run before, on the channel with the shunted gain-stage loads, printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high, and "Bandwidth stretch at ff_hot_rc_high" describes how it was met.
+| corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) | into 2 mV (us) | into 10 mV (ns) | start-up (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 77.40 | 424.3 | 46.94 | 30.46 | -2.2 % | 73.9, 65.6 | 3.97 | 0.325 | 5.04 | 145.1 | 0.301 | 6.31 | 7.89 |
+| ff_hot_1v62 | 71.75 | 423.4 | 42.78 | 28.97 | -3.2 % | 87.5, 82.0 | 3.97 | 0.424 | 5.68 | 107.2 | 0.141 | 3.68 | 5.41 |
+| ff_cold_rc_high | 76.77 | 349.8 | 46.50 | 30.27 | -1.9 % | 84.5, 73.7 | 3.99 | 0.305 | 3.57 | 133.9 | 0.244 | 3.88 | 8.47 |
+| ff_hot_rc_high | 75.96 | 301.7 | 46.23 | 29.73 | -3.2 % | 88.6, 79.9 | 3.99 | 0.414 | 4.55 | 137.9 | 0.233 | 4.51 | 9.17 |
+| ss_cold_rc_low | 72.94 | 552.5 | 43.49 | 29.45 | -11.7 % | 66.8, 71.8 | 3.92 | 0.323 | 3.75 | 95.4 | 0.159 | 5.58 | 4.85 |
+| ss_hot_rc_low | 71.77 | 508.8 | 43.29 | 28.48 | -6.4 % | 72.7, 72.4 | 3.93 | 0.422 | 5.06 | 66.9 | 0.149 | 3.98 | 5.26 |
+| sf_cold | 75.11 | 477.6 | 44.28 | 30.83 | -7.9 % | 69.2, 70.5 | 3.95 | 0.309 | 3.17 | 112.1 | 0.201 | 3.62 | 6.37 |
+| sf_hot | 74.34 | 438.2 | 44.72 | 29.61 | -4.8 % | 73.7, 73.1 | 3.95 | 0.416 | 4.40 | 119.7 | 0.192 | 3.94 | 7.04 |
+| fs_cold | 75.19 | 457.3 | 46.11 | 29.07 | -3.9 % | 76.2, 69.7 | 3.95 | 0.315 | 3.82 | 128.5 | 0.198 | 3.86 | 6.56 |
+| fs_hot | 74.17 | 400.2 | 45.55 | 28.62 | -5.4 % | 81.9, 73.1 | 3.96 | 0.420 | 4.96 | 107.3 | 0.192 | 4.52 | 7.10 |
+
+Every corner met every row of the sign-off configuration, and `make crossed` listed no row as not met. High-gain peaking stayed at 0.26 dB or less (ss_cold_rc_low), low-gain peaking at 0.012 dB or less, the converter pole at 0.76 MHz or less (ss_cold_rc_low), and the start-up bench read an iref_ratio of 1.00 and a settling time of 0 us at every corner. The channel's start-up is longest at ff_hot_rc_high, 9.17 us against the row's 10 us. The fs_cold corner, where the low-gain switch was mended, is held in CI by signoff/rx_channel_mended.toml, with the rows tz_low_fs_cold and low_gain_pulse_fs_cold. The run before the gain stage changed printed one row as missed, the stretch row bandwidth_stretch, at 295.1 MHz at ff_hot_rc_high, and section "Bandwidth stretch at ff_hot_rc_high" describes how it was met.
 
 ### Low-gain switch at fs_cold
 
