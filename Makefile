@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
 .PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet \
-	idle lg-range channel-startup gain-blanking integration schematic-noise docs op op-runs crossed pins rc
+	idle lg-range channel-startup gain-blanking integration schematic-noise docs docs-check op op-runs crossed pins rc
 
 all: main
 
@@ -148,6 +148,10 @@ integration: idle lg-range channel-startup gain-blanking
 # Render the results tables of the datasheet and the README from the last runs
 docs: setup
 	$(PYTHON) scripts/render_results.py
+
+# Compare the committed results tables with a rendering into build/docs-check
+docs-check: setup
+	$(PYTHON) scripts/render_results.py --check
 
 # Measure device margins at every locked and crossed corner and write their tables into the design notes
 # benches/crossed.toml includes the sign-off configuration, so its locked corners are the sign-off's own.

@@ -14,8 +14,10 @@ import tomllib
 from pathlib import Path
 
 import bench_table
+import compare_tables
 import pin_table
 import rundata
+from compare_tables import BEGIN, END
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "scripts/render_results.py"
@@ -26,9 +28,7 @@ CHARACTERISATION = "benches/characterisation.toml"
 RESULTS = "build/characterisation"
 LINEARITY = "build/signoff/rx_channel_char.sim.linearity/spec/linearity"
 LAYOUT = "build/gds/rx_core.gds"
-
-BEGIN = re.compile(r"^<!-- begin (?P<name>[\w-]+) -->$")
-END = re.compile(r"^<!-- end (?P<name>[\w-]+) -->$")
+CHECKED = "build/docs-check"
 
 # what signoff writes for a row: "72.3789 dBohm (at least 70) at ff_hot; 5 values from 72.379 to 77.062"
 ROW_TEXT = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^()]+?))? \((?P<limit>[^()]+)\) at (?P<where>[^;]+?)"
@@ -84,30 +84,30 @@ FIGURES = [
 ]
 
 # Characterisation benches run by the make targets
-# bench: target, and columns of heading, figure, unit and decimals
+# bench: make target, and columns of heading, figure, unit and decimals
 CHARACTERISED = {
-    "idle": ("make idle", [
+    "idle": ("idle", [
         ("iin", "iin_v", "V", 3),
         ("tia", "tia_v", "V", 3),
         ("vcm", "vcm_v", "V", 3),
         ("output common mode", "out_cm_v", "V", 3),
         ("supply current", "supply_ma", "mA", 2),
     ]),
-    "lg_range": ("make lg-range", [
+    "lg_range": ("lg-range", [
         ("largest current within 15 %", "lg_range_ua", "uA", 0),
     ]),
-    "channel_startup": ("make channel-startup", [
+    "channel_startup": ("channel-startup", [
         ("common mode settled", "cm_settle_us", "us", 2),
         ("differential settled", "diff_settle_us", "us", 2),
         ("start-up time", "startup_us", "us", 2),
     ]),
-    "gain_blanking": ("make gain-blanking", [
+    "gain_blanking": ("gain-blanking", [
         ("to low gain, excursion", "to_low_excursion_mv", "mV", 0),
         ("to low gain, settled", "to_low_settle_ns", "ns", 2),
         ("to high gain, excursion", "to_high_excursion_mv", "mV", 0),
         ("to high gain, settled", "to_high_settle_ns", "ns", 2),
     ]),
-    "overload": ("make overload", [
+    "overload": ("overload", [
         ("recovery", "recovery_ns", "ns", 0),
         ("output peak", "peak_mv", "mV", 0),
         ("undershoot", "undershoot_mv", "mV", 0),
@@ -115,7 +115,7 @@ CHARACTERISED = {
         ("inp - inn at 300 ns", "converter_300ns_mv", "mV", 1),
         ("output at 300 ns", "output_300ns_mv", "mV", 1),
     ]),
-    "schematic_noise": ("make schematic-noise", [
+    "schematic_noise": ("schematic-noise", [
         ("input-referred noise, schematic", "in_rms_na", "nA rms", 1),
     ]),
 }
@@ -195,6 +195,7 @@ class SignoffRun:
         self.corners = [corner["name"] for corner in settings.get("corner", [])]
         self.benches = {bench["name"]: bench for bench in settings.get("bench", [])}
         specs = {spec["name"]: spec for spec in settings.get("spec", [])}
+        own = {spec.get("name") for spec in read_toml(self.root / config).get("spec", [])}
 
         # read the report
         path = self.folder / "report.json"
@@ -246,6 +247,7 @@ class SignoffRun:
                 "figure": spec["figure"],
                 "about": spec.get("about", name),
                 "stretch": bool(spec.get("stretch", False)),
+                "own": name in own,
                 "samples": spec.get("samples", 0),
                 "worst": worst,
                 "limit": match["limit"],
@@ -330,7 +332,7 @@ class Characterisation:
         try:
             text = path.read_text()
         except OSError:
-            raise RenderError(f"no output at {path}; run {self.target}") from None
+            raise RenderError(f"no output at {path}; run make {self.target}") from None
         figures, trouble = bench_table.parse(text, bench)
         if trouble:
             corner, rest = next(iter(trouble.items()))
@@ -340,7 +342,7 @@ class Characterisation:
         self.values = {}
         for corner in corners:
             if corner not in figures:
-                raise RenderError(f"{path} has no figures at {corner}; run {self.target}")
+                raise RenderError(f"{path} has no figures at {corner}; run make {self.target}")
             self.values[corner] = {}
             for _, figure, _, _ in self.columns:
                 if figure not in figures[corner]:
@@ -360,7 +362,7 @@ class Characterisation:
         headings = ["corner"] + [f"{heading} ({unit})" for heading, _, unit, _ in self.columns]
         rows = [[corner] + [fixed(self.values[corner][figure], decimals) for _, figure, _, decimals in self.columns]
                 for corner in corners]
-        return table(headings, rows) + ["", generated(f"the output of `{self.target}` ({CHARACTERISATION}, "
+        return table(headings, rows) + ["", generated(f"the output of `make {self.target}` ({CHARACTERISATION}, "
                                                       f"{self.source})", commit)]
 
 
@@ -431,26 +433,31 @@ def characteristics(run, commit, figures=FIGURES):
     return table(headings, lines) + ["", generated(run.line("report and bench logs"), commit)]
 
 
-def results(run, commit):
-    """Sign-off rows with their limit, typical and worst value, for the README."""
+def results(runs, commit):
+    """Sign-off rows of every run with their limit, typical and worst value, for the README."""
     lines = []
-    for row in run.rows:
-        parameter, conditions = row_words(row)
-        words = f"{parameter}, {conditions}" if conditions else parameter
-        unit = unit_text(row["unit"])
-        limit = f"{row['limit']} {unit}".strip() + (" (stretch)" if row["stretch"] else "")
-        typ = f"{significant(row['values']['tt'])} {unit}".strip() if "tt" in row["values"] else ""
-        worst = f"{significant(row['worst'])} {unit}".strip()
-        lines.append([words, limit, run.source(row["figure"].split(".")[0]), typ,
-                      f"{worst}, {row['where']}"])
-    return table(["figure", "limit", "source", "tt", "worst, corner"], lines) + ["", generated(run.line(), commit)]
+    for run in runs:
+        for row in run.rows:
+            parameter, conditions = row_words(row)
+            words = f"{parameter}, {conditions}" if conditions else parameter
+            unit = unit_text(row["unit"])
+            limit = f"{row['limit']} {unit}".strip()
+            limit += " (stretch)" if row["stretch"] else ""
+            limit += " (project goal)" if row["own"] else ""
+            typ = f"{significant(row['values']['tt'])} {unit}".strip() if "tt" in row["values"] else ""
+            worst = f"{significant(row['worst'])} {unit}".strip()
+            lines.append([words, limit, run.source(row["figure"].split(".")[0]), typ,
+                          f"{worst}, {row['where']}"])
+    sources = " and ".join(run.line() for run in runs)
+    return table(["figure", "limit", "source", "tt", "worst, corner"], lines) + ["", generated(sources, commit)]
 
 
-def core_results(run, commit):
-    lines = results(run, commit)
-    if "rx_core.area_um2" not in run.figures:
-        raise RenderError(f"{run.folder}/report.json gives no rx_core.area_um2")
-    area = f"The drawn core's area is {run.figures['rx_core.area_um2']:,.0f} um2."
+def readme_results(channel, core, commit):
+    """Rows of the channel and of the drawn core in one table, with the core's area."""
+    lines = results([channel, core], commit)
+    if "rx_core.area_um2" not in core.figures:
+        raise RenderError(f"{core.folder}/report.json gives no rx_core.area_um2")
+    area = f"The drawn core's area is {core.figures['rx_core.area_um2']:,.0f} um2."
     return lines[:-1] + [area, ""] + lines[-1:]
 
 
@@ -598,8 +605,7 @@ def blocks(root, commit):
         return runs[config]
 
     named = {
-        "channel-results": lambda: results(run(CHANNEL), commit),
-        "core-results": lambda: core_results(run(CORE), commit),
+        "channel-results": lambda: readme_results(run(CHANNEL), run(CORE), commit),
         "characteristics": lambda: characteristics(run(CHANNEL), commit),
         "mismatch": lambda: mismatch(run(CHANNEL), commit),
         "model": lambda: model(run(CHANNEL), commit),
@@ -642,30 +648,80 @@ def render_document(text, named, where="document"):
     return "\n".join(output), names
 
 
+def characterisation_targets(names):
+    """Return the make targets whose output the named tables are rendered from."""
+    targets = {bench.replace("_", "-"): target for bench, (target, _) in CHARACTERISED.items()}
+    targets["linearity"] = "linearity"
+    return [targets[name] for name in names if name in targets]
+
+
+def read_document(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise RenderError(f"cannot read {path}: {error.strerror}") from None
+
+
+def check(root, documents, named, out=CHECKED):
+    """Render each document into a copy under out, and return every difference from the committed tables."""
+    differences = []
+    for document in documents:
+        committed = read_document(root / document)
+        text, names = render_document(committed, named, document)
+        if not names:
+            raise RenderError(f"{document} has no results markers")
+        copy = root / out / document
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(text)
+        print(f"rendered {', '.join(names)} of {document} into {copy.relative_to(root)}")
+        differences += compare_tables.compare_documents(committed, text, document)
+    return differences
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Render the results tables of the datasheet and the README.")
     parser.add_argument("--root", type=Path, default=ROOT, help="project folder")
     parser.add_argument("--commit", help="commit to name, in place of the work tree's")
+    parser.add_argument("--check", action="store_true",
+                        help=f"render into {CHECKED} and compare with the committed tables, writing no document")
+    parser.add_argument("--targets", action="store_true",
+                        help="print the characterisation targets that the documents' tables are rendered from")
     parser.add_argument("documents", nargs="*", default=DOCUMENTS, help="documents to render, under the root")
     arguments = parser.parse_args(argv)
     root = arguments.root.resolve()
 
-    # render every document before writing any
     try:
+        # list the targets without rendering
+        if arguments.targets:
+            names = []
+            for document in arguments.documents:
+                names += compare_tables.marker_blocks(read_document(root / document), document)
+            print("\n".join(characterisation_targets(names)))
+            return 0
+
+        # compare the committed tables with a rendering of their own
         commit = arguments.commit or commit_name(root)
         named = blocks(root, commit)
+        if arguments.check:
+            differences = check(root, arguments.documents, named)
+            for difference in differences:
+                print(f"differs: {difference}")
+            if differences:
+                print(f"docs-check: {len(differences)} differences between the committed tables and their rendering; "
+                      "run make docs and commit the documents")
+                return 1
+            print("docs-check: every committed table agrees with its rendering")
+            return 0
+
+        # render every document before writing any
         rendered = {}
         for document in arguments.documents:
             path = root / document
-            try:
-                text = path.read_text()
-            except OSError as error:
-                raise RenderError(f"cannot read {path}: {error.strerror}") from None
-            rendered[path], names = render_document(text, named, document)
+            rendered[path], names = render_document(read_document(path), named, document)
             if not names:
                 raise RenderError(f"{document} has no results markers")
             print(f"rendered {', '.join(names)} in {document}")
-    except RenderError as error:
+    except (RenderError, compare_tables.CompareError) as error:
         print(f"render_results: error: {error}", file=sys.stderr)
         return 1
 

@@ -9,11 +9,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import compare_tables  # noqa: E402
 import render_results  # noqa: E402
 from render_results import RenderError  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 KNOWN = CASES / "render_known"
+DOCS = CASES / "docs_check"
 LOW_GAIN = [("ac", "bw_lg_mhz", "bandwidth, low gain", "20 MHz", "MHz", "tz_high")]
 
 
@@ -25,10 +27,27 @@ def expected(name):
     return (KNOWN / name).read_text().rstrip("\n").split("\n")
 
 
+def core_run():
+    folder = CASES / "render_core"
+    return render_results.SignoffRun(folder, "demo_core.toml", folder=folder / "report")
+
+
 def test_results_known_rendering():
-    lines = render_results.results(run_of("render_known"), "abc1234")
+    lines = render_results.readme_results(run_of("render_known"), core_run(), "abc1234")
     print("\n".join(lines))
     assert lines == expected("results.md")
+
+
+def test_results_own_row_marked():
+    lines = render_results.results([run_of("render_known")], "abc1234")
+    marked = [line for line in lines if "(project goal)" in line]
+    assert marked == ["| supply ripple referred to the input | at most 60 uA/V (project goal) | extracted core "
+                      "| 58.00 uA/V | 58.00 uA/V, tt |"]
+
+
+def test_results_without_area_fails():
+    with pytest.raises(RenderError, match="no rx_core.area_um2"):
+        render_results.readme_results(run_of("render_known"), run_of("render_known"), "abc1234")
 
 
 def test_characteristics_known_rendering():
@@ -183,3 +202,54 @@ def test_pin_block_from_a_layout(tmp_path):
 def test_pin_block_without_a_layout_fails(tmp_path):
     with pytest.raises(render_results.RenderError):
         render_results.pins(tmp_path, "abc1234")
+
+
+def demo_named():
+    """Render the blocks of the rendered case, as blocks() would from the runs."""
+    rendered = (DOCS / "rendered.md").read_text()
+    return {name: (lambda lines=lines: "\n".join(lines).strip("\n").split("\n"))
+            for name, lines in compare_tables.marker_blocks(rendered, "rendered.md").items()}
+
+
+def test_check_writes_a_copy_and_leaves_the_document(tmp_path, capsys):
+    committed = (DOCS / "beyond_low.md").read_text()
+    (tmp_path / "README.md").write_text(committed)
+    differences = render_results.check(tmp_path, ["README.md"], demo_named())
+    assert differences == ["README.md, channel-results, row 'bandwidth, high gain', column 'tt': committed 461.8 MHz, "
+                           "rendered 464.2 MHz, 0.52 % apart, beyond 0.5 % and one unit of the last digit"]
+    assert (tmp_path / "README.md").read_text() == committed
+    assert (tmp_path / render_results.CHECKED / "README.md").read_text() == (DOCS / "rendered.md").read_text()
+    assert "into build/docs-check/README.md" in capsys.readouterr().out
+
+
+def test_check_of_equal_document_passes(tmp_path):
+    shutil.copy(DOCS / "equal.md", tmp_path / "README.md")
+    assert render_results.check(tmp_path, ["README.md"], demo_named()) == []
+
+
+def test_check_without_report_fails(tmp_path, capsys):
+    shutil.copy(KNOWN / "demo.toml", tmp_path / "demo.toml")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/rx_channel.toml", tmp_path / "signoff/rx_channel.toml")
+    shutil.copy(ROOT / "signoff/rx_channel.limits.toml", tmp_path / "signoff/rx_channel.limits.toml")
+    document = tmp_path / "sheet.md"
+    document.write_text("<!-- begin idle -->\nold\n<!-- end idle -->\n")
+    status = render_results.main(["--root", str(tmp_path), "--commit", "abc1234", "--check", "sheet.md"])
+    assert status == 1
+    assert "no report" in capsys.readouterr().err
+    assert document.read_text() == "<!-- begin idle -->\nold\n<!-- end idle -->\n"
+    assert not (tmp_path / render_results.CHECKED).exists()
+
+
+def test_targets_follow_the_markers(tmp_path, capsys):
+    document = tmp_path / "sheet.md"
+    document.write_text("<!-- begin overload -->\n<!-- end overload -->\n<!-- begin model -->\n<!-- end model -->\n"
+                        "<!-- begin linearity -->\n<!-- end linearity -->\n<!-- begin lg-range -->\n<!-- end lg-range -->\n")
+    assert render_results.main(["--root", str(tmp_path), "--targets", "sheet.md"]) == 0
+    assert capsys.readouterr().out.split() == ["overload", "linearity", "lg-range"]
+
+
+def test_targets_of_the_documents(capsys):
+    assert render_results.main(["--targets"]) == 0
+    targets = capsys.readouterr().out.split()
+    assert {"idle", "lg-range", "overload", "schematic-noise", "linearity"} <= set(targets)

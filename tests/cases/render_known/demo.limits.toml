@@ -45,13 +45,6 @@ corners = ["tt"]
 about = "supply power with no input"
 
 [[spec]]
-name = "ripple_goal"
-figure = "psrr.psrr_in_worst_ua_per_v"
-max = 60.0
-unit = "uA/V"
-about = "supply ripple referred to the input"
-
-[[spec]]
 name = "model_agreement"
 figure = "model.tz_error_db"
 min = -1.0

@@ -20,3 +20,11 @@ command = "python -m model.bench"
 [[bench]]
 name = "psrr"
 deck = "benches/psrr.sp"
+
+# A goal of the project's own
+[[spec]]
+name = "ripple_goal"
+figure = "psrr.psrr_in_worst_ua_per_v"
+max = 60.0
+unit = "uA/V"
+about = "supply ripple referred to the input"

@@ -1,0 +1,6 @@
+# Demo core for the README's results table
+include = "demo_core.limits.toml"
+
+[[bench]]
+name = "core"
+deck = "benches/core.sp"
