@@ -51,7 +51,7 @@ def test_roles_and_exclusions(tmp_path):
     # switches, dummies and the start-up kick are listed, not counted
     assert not rows["xcore.x5"]["counted"] and rows["xcore.x5"]["device"] == "Msw, Mbs, Mbg, Mpg, Mng"
     assert not rows["xcore.x6"]["counted"] and rows["xcore.x6"]["device"] == "dummy"
-    assert not rows["xgain.xm4"]["counted"]
+    assert not rows["xgain.xm5"]["counted"]
     assert not rows["xbias.xm7"]["counted"]
     assert sum(row["counted"] for row in rows.values()) == 14
 

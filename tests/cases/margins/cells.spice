@@ -14,7 +14,7 @@ X8 tia xtia_spare vss vss sky130_fd_pr__nfet_01v8 ad=1.05 pd=5.42 as=1.05 ps=5.4
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xm4 shuntp gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm5 tail gain_hi tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xr1 vdd outp vss sky130_fd_pr__res_high_po w=4 l=31.96
 .ends gain_stage
 .subckt sf_driver inp inn outp outn vbn vdd vss
