@@ -15,7 +15,7 @@ This IP is one receiver channel of a 16-channel analog front end for an automoti
 | vcf_tia | cells/vcf_tia.spice | inverter Mp1/Mn2 closed by Rf (2.5 kOhm), feedforward device Mn3 behind Rg, current source Mp4, low-gain switch in an isolated p-well with a pfet beside it, and Mp1's filtered rail |
 | s2d_lpf | cells/s2d_lpf.spice | Cc (two 22 um MIM plates) couples tia to inp, Rb (20 segments) biases inp from vcm, Rs (10 segments) and Cs low-pass inp to inn |
 | rx_core | cells/rx_core.spice, layout/rx_core.py | vcf_tia and s2d_lpf, the drawn block |
-| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair on two tails, which a switch joins in high gain and Rd degenerates in low gain |
+| gain_stage | cells/gain_stage.spice | resistively loaded nfet_01v8_lvt pair on two tails, joined by a switch in high gain and by Rd in low gain, which degenerates the pair |
 | sf_driver | cells/sf_driver.spice | NMOS source followers into the comparator's 100 fF per side |
 | beta_bias | cells/beta_bias.spice | beta-multiplier reference with start-up, giving vbn, vbp and vcm |
 | rx_channel | cells/rx_channel.spice, cells/rx_channel.sym | the top level, with estimated wire loads between blocks, and its xschem symbol |
@@ -24,7 +24,7 @@ The [datasheet](doc/datasheet.md) is the user guide for integrating one channel.
 
 ## Results
 
-The table gives every row of both sign-offs, the specification's rows and the goals of the project's own (marked project goal), with the value at tt and the worst value over the five locked corners (tt, and ss and ff at -40 and 85 C with the supply at 1.62 and 1.98 V). It is rendered from the reports of `signoff run signoff/rx_channel.toml` and `signoff run signoff/rx_core.toml`, and the line under it gives the verdict of each run. In the channel's run rx_core is simulated from its Magic extraction (capacitance only) and gain_stage, sf_driver and beta_bias from their schematics, with junction areas and estimated wire loads between blocks. The source column names the netlist of each figure, and a figure from the model comes from the command bench model of the same run.
+The table gives every row of both sign-offs, the specification's rows and the project's goals (marked project goal), with the value at tt and the worst value over the five locked corners (tt, and ss and ff at -40 and 85 C with the supply at 1.62 and 1.98 V). It is rendered from the reports of `signoff run signoff/rx_channel.toml` and `signoff run signoff/rx_core.toml`, and the line under it gives the verdict of each run. In the channel's run rx_core is simulated from its Magic extraction (capacitance only) and gain_stage, sf_driver and beta_bias from their schematics, with junction areas and estimated wire loads between blocks. The source column names the netlist of each figure, and a figure from the model comes from the command bench model of the same run.
 
 <!-- begin channel-results -->
 
@@ -149,7 +149,7 @@ CI keeps the committed tables true. After the sign-off it runs the characterisat
 
 A committed figure agrees with its rendering when the two differ by at most 0.5 % of the rendered figure or by one unit of the last digit that either of them prints, whichever is larger. A figure printed as 0 may therefore differ by 1, and one printed as 0.00 by 0.01.
 
-The characterisation adds about 53 minutes to CI, and the check about a second. These times were taken by running the characterisation targets one after another and then `make docs-check`, as .ci/run does, on an 8-core machine that other simulations shared:
+The characterisation adds about 53 minutes to CI, and the check about a second. The times below were taken by running the characterisation targets one after another and then `make docs-check`, as .ci/run does, on an 8-core machine that other simulations shared. The whole of .ci/run took 57 minutes there, in which the targets took 3,195 s against 3,182 s in the table.
 
 | target | time (s) |
 |---|---|
