@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON = $(shell for candidate in $(PYTHON_EXE) python3; do $$candidate -c "import klayout.db" 2>/dev/null && { echo $$candidate; break; }; done)
 
 .PHONY: all setup main test layout signoff pending switch-load layout-png clean psrr overload noise-breakdown linearity datasheet \
-	idle lg-range channel-startup integration schematic-noise docs op op-runs crossed pins rc
+	idle lg-range channel-startup integration schematic-noise docs docs-check op op-runs crossed pins rc
 
 all: main
 
@@ -49,6 +49,7 @@ layout: $(VENV)/.done
 signoff: setup layout
 	signoff run signoff/rx_core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/rx_channel_mended.toml
 	@$(MAKE) --no-print-directory pending
 
 pending:
@@ -79,15 +80,17 @@ pins: layout
 
 # Simulate one characterisation bench and tabulate its figures
 # $(1) bench, $(2) corners, $(3) signoff sim options, $(4) figures, $(5) configuration if not
-# $(CHARACTERISATION). Each corner runs in its own signoff sim, because one call with several
-# corners simulates them all at once.
+# $(CHARACTERISATION). Each corner runs in its own signoff sim and run folder, all corners at once,
+# because one call with several corners would share one folder. The logs are joined in corner order.
 define characterise
 @mkdir -p $(RESULTS)
-@rm -f $(RESULTS)/$(1).txt $(RESULTS)/$(1).failed
+@rm -f $(RESULTS)/$(1).txt $(RESULTS)/$(1).failed $(RESULTS)/$(1).*.log
 @for corner in $(2); do \
     echo "signoff sim $(or $(5),$(CHARACTERISATION)) $(1) --corner $$corner $(3)"; \
-    { signoff sim $(or $(5),$(CHARACTERISATION)) $(1) --corner $$corner $(3) || touch $(RESULTS)/$(1).failed; } | tee -a $(RESULTS)/$(1).txt; \
-done
+    { signoff sim $(or $(5),$(CHARACTERISATION)) $(1) --corner $$corner --out $(RESULTS)/runs/$(1)/$$corner $(3) \
+        > $(RESULTS)/$(1).$$corner.log 2>&1 || touch $(RESULTS)/$(1).failed; } & \
+done; wait
+@for corner in $(2); do cat $(RESULTS)/$(1).$$corner.log; done | tee $(RESULTS)/$(1).txt
 @$(PYTHON) scripts/bench_table.py $(RESULTS)/$(1).txt $(1) $(4) --corners "$(2)"
 @test ! -e $(RESULTS)/$(1).failed
 endef
@@ -114,7 +117,7 @@ noise-breakdown: setup
 
 # Run the high-gain linearity bench at every corner and print its table
 linearity: setup layout
-	signoff sim benches/characterisation.toml linearity -j 2 --out build/signoff/rx_channel_char.sim.linearity
+	signoff sim benches/characterisation.toml linearity -j 5 --out build/signoff/rx_channel_char.sim.linearity
 	$(PYTHON) scripts/linearity_table.py
 
 # Simulate and draw the datasheet's plots, then the layout picture
@@ -146,6 +149,10 @@ integration: idle lg-range channel-startup
 # Render the results tables of the datasheet and the README from the last runs
 docs: setup
 	$(PYTHON) scripts/render_results.py
+
+# Compare the committed results tables with a rendering into build/docs-check
+docs-check: setup
+	$(PYTHON) scripts/render_results.py --check
 
 # Measure device margins at every locked and crossed corner and write their tables into the design notes
 # benches/crossed.toml includes the sign-off configuration, so its locked corners are the sign-off's own.

@@ -28,3 +28,11 @@ deck = "benches/channel_startup.sp"
 [[bench]]
 name = "mode_change"
 deck = "benches/mode_change.sp"
+
+# A goal of the project's own
+[[spec]]
+name = "ripple_goal"
+figure = "psrr.psrr_in_worst_ua_per_v"
+max = 60.0
+unit = "uA/V"
+about = "supply ripple referred to the input"
