@@ -345,13 +345,14 @@ The channel is ported from the VCF-TIA of "CMOS Integrated Circuits for Various 
 | the pair runs at W/L of 20 | the review found that a weak-inversion pair would compress early and cut the dynamic range under its goal |
 | a beta-multiplier reference with start-up gives every bias | the channel biases itself, and vcm tracks the pair's Vgs over process and temperature |
 
-Two findings of the first review are still open. The per-device noise budget misses its 20 % band on the input devices and on the followers, although the total stays under the 250 nA limit. The comparison of bandwidth with and without the switch can be taken only on the schematic and misses its 5 % band. The findings of the second review on the automatic gain control loop and the array stay open until those are built. The design review of the channel plan gives every finding in full.
+One finding of the first review is still open. The per-device noise budget misses its 20 % band on the input devices (Mp1, Mn2, Mn3 and Mp4 together), although the total stays under the 250 nA limit. The findings of the later reviews on the automatic gain control loop and the array stay open until those are built. The design review of the channel plan gives every finding in full.
 
 ## Integration
 
 - Bias the photodiode's anode for the lowest iin level under idle levels.
 - Tie gain_hi to vdd or vss, or drive it from static logic, and blank the comparator after each change as gain changes describe.
 - Keep outp and outn loads near 100 fF each. A larger load lowers the followers' pole (electrical characteristics), and the comparator must accept the lowest output common mode under idle levels.
-- Wait for the start-up time after the supply comes up.
+- If you place rx_core in a channel of your own, join its tia and fb pins with a short, wide wire (pins of the drawn core).
+- Wait for the start-up time after the supply passes 1.62 V.
 - Decouple vdd as supply rejection describes.
 - After a high-gain overload, allow the longest recovery under overload recovery.
