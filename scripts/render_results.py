@@ -24,6 +24,7 @@ SCRIPT = "scripts/render_results.py"
 DOCUMENTS = ["doc/datasheet.md", "README.md"]
 CHANNEL = "signoff/rx_channel.toml"
 CORE = "signoff/rx_core.toml"
+MENDED = "signoff/rx_channel_mended.toml"
 CHARACTERISATION = "benches/characterisation.toml"
 RESULTS = "build/characterisation"
 LINEARITY = "build/signoff/rx_channel_char.sim.linearity/spec/linearity"
@@ -467,9 +468,9 @@ def results(runs, commit):
     return table(["figure", "limit", "source", "tt", "worst, corner"], lines) + ["", generated(sources, commit)]
 
 
-def readme_results(channel, core, commit):
-    """Rows of the channel and of the drawn core in one table, with the core's area."""
-    lines = results([channel, core], commit)
+def readme_results(channel, core, commit, others=()):
+    """Rows of the channel, of the drawn core and of any other sign-off in one table, with the core's area."""
+    lines = results([channel, core, *others], commit)
     if "rx_core.area_um2" not in core.figures:
         raise RenderError(f"{core.folder}/report.json gives no rx_core.area_um2")
     area = f"The drawn core's area is {core.figures['rx_core.area_um2']:,.0f} um2."
@@ -673,7 +674,7 @@ def blocks(root, commit):
         return runs[config]
 
     named = {
-        "channel-results": lambda: readme_results(run(CHANNEL), run(CORE), commit),
+        "channel-results": lambda: readme_results(run(CHANNEL), run(CORE), commit, [run(MENDED)]),
         "characteristics": lambda: characteristics(run(CHANNEL), commit),
         "mismatch": lambda: mismatch(run(CHANNEL), commit),
         "model": lambda: model(run(CHANNEL), commit),

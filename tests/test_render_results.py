@@ -38,6 +38,15 @@ def test_results_known_rendering():
     assert lines == expected("results.md")
 
 
+def test_results_of_another_run_follow_the_core():
+    lines = render_results.readme_results(run_of("render_known"), core_run(), "abc1234", [run_of("render_known")])
+    known = expected("results.md")
+    rows = [line for line in known if line.startswith("| ") and not line.startswith("| figure")]
+    channel_rows = [row for row in rows if row in lines[:len(rows) + 2]]
+    assert lines.count(channel_rows[0]) == 2
+    assert lines[-1].count("SIGNOFF") == 3
+
+
 def test_results_own_row_marked():
     lines = render_results.results([run_of("render_known")], "abc1234")
     marked = [line for line in lines if "(project goal)" in line]
