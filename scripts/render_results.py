@@ -69,8 +69,8 @@ ROWS = {
     "mode_change": ("gain change, into 2 mV", "gain_hi toggled each way while idle, worse edge"),
     "mode_change_glitch": ("gain change, into 10 mV", "gain_hi toggled each way while idle, worse edge"),
     "channel_startup": ("channel start-up", "supply ramps of 1 and 10 us, from 1.62 V until the outputs stay within 5 mV"),
-    "tz_low_fs_cold": ("transimpedance, low gain, fs_cold", "20 MHz, fs, 1.62 V, -40 C"),
-    "low_gain_pulse_fs_cold": ("low-gain pulse peak error, fs_cold", "500 uA, 4 ns, fs, 1.62 V, -40 C"),
+    "tz_low_fs_cold": ("transimpedance, low gain", "20 MHz, fs, 1.62 V, -40 C"),
+    "low_gain_pulse_fs_cold": ("low-gain pulse peak error", "500 uA, 4 ns, fs, 1.62 V, -40 C"),
 }
 
 # Other figures of the sign-off benches, each placed after a row
