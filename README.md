@@ -30,29 +30,40 @@ The table gives every row of both sign-offs, the specification's rows and the pr
 
 | figure | limit | source | tt | worst, corner |
 |---|---|---|---|---|
-| half-height width, 20 uA, 4 ns pulse, tt | at least 3, at most 6 ns | extracted core | 3.975 ns | 3.975 ns, tt |
-| half-height width, 20 uA, 4 ns pulse | at least 3, at most 6 ns | extracted core | 3.975 ns | 3.956 ns, ss_cold |
-| transimpedance, high gain, 20 MHz | at least 70 dBOhm | extracted core | 75.00 dBOhm | 72.38 dBOhm, ff_hot |
-| bandwidth, high gain, upper -3 dB point against 20 MHz | at least 200 MHz | extracted core | 464.2 MHz | 400.6 MHz, ss_hot |
-| bandwidth, high gain, upper -3 dB point against 20 MHz | at least 300 MHz (stretch) | extracted core | 464.2 MHz | 400.6 MHz, ss_hot |
-| transimpedance, low gain, 20 MHz | at most 50 dBOhm | extracted core | 45.59 dBOhm | 48.03 dBOhm, ss_cold |
-| gain step, high less low gain at 20 MHz | at least 20 dB | extracted core | 29.41 dB | 28.28 dB, ss_hot |
-| low-gain pulse peak error, 500 uA, 4 ns, against the corner's low-gain transimpedance | at least -15, at most 15 % | extracted core | -1.201 % | -12.32 %, ss_cold |
-| converter pole, inn over inp | at most 1 MHz | extracted core | 0.5592 MHz | 0.7400 MHz, ff_cold |
-| input-referred noise, 1 MHz to 1 GHz, over the 20 MHz transimpedance | at most 250 nA rms | extracted core | 141.9 nA rms | 182.5 nA rms, ff_hot |
-| peaking, high gain, largest above 20 MHz | at most 1.5 dB | extracted core | 0.01529 dB | 0.02140 dB, ss_cold |
-| peaking, low gain, largest above 20 MHz | at most 1.5 dB | extracted core | 0.03898 dB | 0.05040 dB, ff_cold |
-| input-stage phase margin, high gain, double injection between tia and fb | at least 50 deg | extracted core | 85.21 deg | 72.37 deg, ss_cold |
-| input-stage phase margin, low gain, double injection between tia and fb | at least 50 deg | extracted core | 74.06 deg | 71.59 deg, ss_hot |
-| bias reference after a supply ramp, 0 V to vdd in 10 us, over its operating point, beta_bias alone | at least 0.95, at most 1.05 | schematic | 1.000 | 1.000, tt |
+| half-height width, 20 uA, 4 ns pulse, tt | at least 3, at most 6 ns | extracted core | 3.962 ns | 3.962 ns, tt |
+| half-height width, 20 uA, 4 ns pulse | at least 3, at most 6 ns | extracted core | 3.962 ns | 3.931 ns, ss_cold |
+| transimpedance, high gain, 20 MHz | at least 70 dBOhm | extracted core | 74.80 dBOhm | 72.15 dBOhm, ff_hot |
+| bandwidth, high gain, upper -3 dB point against 20 MHz | at least 200 MHz | extracted core | 448.2 MHz | 382.1 MHz, ss_hot |
+| bandwidth, high gain, upper -3 dB point against 20 MHz | at least 300 MHz (stretch) | extracted core | 448.2 MHz | 382.1 MHz, ss_hot |
+| transimpedance, low gain, 20 MHz | at most 50 dBOhm | extracted core | 45.18 dBOhm | 46.64 dBOhm, ss_hot |
+| gain step, high less low gain at 20 MHz | at least 20 dB | extracted core | 29.62 dB | 28.99 dB, ff_hot |
+| low-gain pulse peak error, 500 uA, 4 ns, against the corner's low-gain transimpedance | at least -15, at most 15 % | extracted core | -2.498 % | -11.44 %, ss_cold |
+| converter pole, inn over inp | at most 1 MHz | extracted core | 0.5562 MHz | 0.7359 MHz, ff_cold |
+| input-referred noise, 1 MHz to 1 GHz, over the 20 MHz transimpedance | at most 250 nA rms | extracted core | 144.3 nA rms | 186.4 nA rms, ff_hot |
+| peaking, high gain, largest above 20 MHz | at most 1.5 dB | extracted core | 0.01972 dB | 0.03874 dB, ss_cold |
+| peaking, low gain, largest above 20 MHz | at most 1.5 dB | extracted core | 0.01014 dB | 0.01816 dB, ff_cold |
+| input-stage phase margin, high gain, double injection between tia and fb | at least 50 deg | extracted core | 77.80 deg | 66.62 deg, ss_cold |
+| input-stage phase margin, low gain, double injection between tia and fb | at least 50 deg | extracted core | 71.20 deg | 69.24 deg, ss_cold |
+| bias reference after a supply ramp, 0 V to vdd in 10 us, over its operating point, beta_bias alone | at least 0.95, at most 1.05 | schematic | 1.000 | 1.0000, ss_cold |
 | bias reference settling, after the ramp, within 2 %, beta_bias alone | at most 10 us | schematic | 0 us | 0 us, tt |
-| gain-stage tail voltage, no input | at least 0.2 V | extracted core | 0.3779 V | 0.3158 V, ss_cold |
-| power, no input, tt | at most 13 mW | extracted core | 5.809 mW | 5.809 mW, tt |
+| gain-stage tail voltage, no input | at least 0.2 V | extracted core | 0.3751 V | 0.3101 V, ss_cold |
+| power, no input, tt | at most 13 mW | extracted core | 5.367 mW | 5.367 mW, tt |
 | mismatch yield, share of 30 fixed-seed samples kept, ss_cold and ss_hot | at least 0.96 | extracted core |  | 1.000, ss_cold, mean of 30 samples |
-| model's transimpedance less the transistors', high gain, 20 MHz | at least -1, at most 1 dB | model | 0.005828 dB | 0.008337 dB, ss_cold |
-| dynamic range, 10 % error current over rms input noise, times the gain ratio | at least 5000 (stretch) | model | 21,592 | 13,686, ss_hot |
+| model's transimpedance less the transistors', high gain, 20 MHz | at least -1, at most 1 dB | model | 0.01743 dB | 0.02030 dB, ss_cold |
+| dynamic range, 10 % error current over rms input noise, times the gain ratio | at least 5000 (stretch) | model | 24,704 | 19,362, ss_hot |
+| supply rejection, input-referred, 1 MHz to 1 GHz on vdd, worst, over the 20 MHz transimpedance | at most 60 uA/V (project goal) | extracted core | 29.88 uA/V | 38.26 uA/V, ff_hot |
+| device margin, least Vds - Vdsat of the saturated devices, no input | at least 50 mV (project goal) | extracted core | 129.0 mV | 125.3 mV, ff_hot |
+| model's bandwidth less the transistors', high gain, in % of the transistors' | at least -10, at most 10 % (project goal) | model | 0.3223 % | 1.376 %, ss_cold |
+| gain change, into 2 mV, gain_hi toggled each way while idle, worse edge | at most 1 us (project goal) | extracted core | 0.2153 us | 0.2597 us, ss_cold |
+| gain change, into 10 mV, gain_hi toggled each way while idle, worse edge | at most 10 ns (project goal) | extracted core | 3.783 ns | 6.511 ns, ss_cold |
+| channel start-up, supply ramps of 1 and 10 us, from 1.62 V until the outputs stay within 5 mV | at most 10 us (project goal) | extracted core | 6.742 us | 8.901 us, ss_hot |
+| converter pole, core alone, rx_core loaded by gain_stage | at most 1 MHz | extracted core | 0.5636 MHz | 0.7469 MHz, ff_cold |
+| transimpedance, low gain, 20 MHz, fs, 1.62 V, -40 C | at most 50 dBOhm (project goal) | extracted core |  | 46.11 dBOhm, fs_cold |
+| low-gain pulse peak error, 500 uA, 4 ns, fs, 1.62 V, -40 C | at least -15, at most 15 % (project goal) | extracted core |  | -3.887 %, fs_cold |
 
-_Generated by scripts/render_results.py from the report of `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) at commit 905e22a._
+The drawn core's area is 8,034 um2.
+
+_Generated by scripts/render_results.py from the report of `signoff run signoff/rx_channel.toml` (SIGNOFF PASS) and the report of `signoff run signoff/rx_core.toml` (SIGNOFF PASS) and the report of `signoff run signoff/rx_channel_mended.toml` (SIGNOFF PASS) at commit 8bbecfb._
 
 <!-- end channel-results -->
 
