@@ -1,19 +1,17 @@
 """Known-answer tests of the channel start-up bench, run on stand-in channels."""
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from test_measurements import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/startup"
 BENCH = ROOT / "benches/channel_startup.sp"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 TROUBLE = re.compile(r"^\s*(error|warning)|failed!", re.I | re.M)
 NAMES = ["ramp_1us_cm_us", "ramp_1us_diff_us", "ramp_10us_cm_us", "ramp_10us_diff_us", "startup_us"]
 
@@ -52,20 +50,8 @@ def simulate(name, folder):
     deck = BENCH.read_text().replace("$ROOT/cells/rx_channel.spice", str(CASES / f"{name}.spice"))
     title, rest = deck.split("\n", 1)
     deck = re.sub(r"\$ROOT\b", str(ROOT), f"{title}\n.param vdd={SUPPLY}\n{rest}")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.cir").write_text(deck)
     print(f"running channel_startup on {name}")
-    done = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    figures = {}
-    for line in done.stdout.splitlines():
-        if match := FIGURE.match(line):
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return figures, log
+    return run_deck(folder, "bench", deck, timeout=120)
 
 
 def test_stand_ins_replace_the_channel():

@@ -158,13 +158,11 @@ FAILING = {
 }
 
 
-def simulate(name, folder):
-    """Run one case deck in folder; return its printed figures and its log."""
-    deck = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), (CASES / f"{name}.cir").read_text())
+def run_deck(folder, name, deck, timeout=60):
+    """Run a deck as name.cir in folder with the sign-off's start-up settings; return its figures and its log."""
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.cir").write_text(deck)
-    print(f"running {name}")
-    done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True, timeout=60,
+    done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True, timeout=timeout,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -176,6 +174,13 @@ def simulate(name, folder):
             except ValueError:
                 pass
     return figures, log
+
+
+def simulate(name, folder):
+    """Run one case deck in folder; return its printed figures and its log."""
+    deck = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), (CASES / f"{name}.cir").read_text())
+    print(f"running {name}")
+    return run_deck(folder, name, deck)
 
 
 def test_every_case_is_judged():
