@@ -24,7 +24,7 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - serious
      - Low gain is budgeted with the full expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted in low gain.
      - ac at every corner (tz_lg_dbohm, gain_step_db, peaking_lg_db); pulse_lg at every corner.
-     - Met on the extracted core (``signoff run signoff/rx_channel.toml``). The gain stage's loads are no longer shunted. Its pair is degenerated in low gain instead, and Rf_lg1 is narrower, so that the rail bypass could be held off (DR-19). tz_lg_dbohm is 43.2 to 46.6, gain_step_db 29.0 or more, peaking_lg_db 0.018 or less, and the pulse peak error -11.4 % at ss_cold and within 6 % elsewhere. The model bench prints (gm1 + gm2) Rf_eff from the input stage's operating point: 2.56 at ss_cold, 2.87 at ss_hot and 3.15 to 3.85 at the other corners, with Rf_eff of 270 to 389 ohm. Before these changes the wire resistance extracted by ``make rc`` read tz_lg_dbohm 0.2 to 0.3 dB higher, and ``make rc`` was not run again after them.
+     - Met on the extracted core (``signoff run signoff/rx_channel.toml``). The gain stage's loads are no longer shunted. Its pair is degenerated in low gain instead, and Rf_lg1 is narrower, so that the rail bypass could be held off (DR-19). tz_lg_dbohm is 43.2 to 46.6, gain_step_db 28.99 or more, peaking_lg_db 0.019 or less, and the pulse peak error -11.4 % at ss_cold and within 6 % elsewhere. The model bench prints (gm1 + gm2) Rf_eff from the input stage's operating point: 2.56 at ss_cold, 2.87 at ss_hot and 3.15 to 3.85 at the other corners, with Rf_eff of 270 to 389 ohm. Before these changes the wire resistance extracted by ``make rc`` read tz_lg_dbohm 0.2 to 0.3 dB higher, and ``make rc`` was not run again after them.
    * - DR-3
      - A mid-rail switch with its body at vss has kilohms of Ron at ss_cold, and one sized for 10 ohm puts 0.2 to 0.5 pF on in and tia.
      - serious
