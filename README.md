@@ -160,17 +160,15 @@ CI keeps the committed tables true. After the sign-off it runs the characterisat
 
 A committed figure agrees with its rendering when the two differ by at most 0.5 % of the rendered figure or by one unit of the last digit that either of them prints, whichever is larger. A figure printed as 0 may therefore differ by 1, and one printed as 0.00 by 0.01.
 
-The characterisation adds about 53 minutes to CI, and the check about a second. The times below were taken by running the characterisation targets one after another and then `make docs-check`, as .ci/run does, on an 8-core machine that other simulations shared. The whole of .ci/run took 57 minutes there, in which the targets took 3,195 s against 3,182 s in the table.
+The characterisation adds about 7.5 minutes to CI, and the check about a second. The times below come from one run of .ci/run in a fresh clone with an empty HOME, on an 8-core machine, as .ci/run prints them. Each characterisation target runs its corners at once, and `make linearity` runs five corners on five cores. The whole of .ci/run took 11 minutes there, of which the three sign-offs took about 3.
 
 | target | time (s) |
 |---|---|
-| `make schematic-noise` | 8 |
-| `make idle` | 31 |
-| `make channel-startup` | 114 |
-| `make linearity` | 858 |
-| `make lg-range` | 914 |
-| `make gain-blanking` | 1,179 |
-| `make overload` | 78 |
-| `make docs-check` | 1 |
+| `make schematic-noise` | 2 |
+| `make idle` | 7 |
+| `make linearity` | 247 |
+| `make lg-range` | 170 |
+| `make overload` | 15 |
+| `make docs-check` | 0 |
 
 The [design review of the channel plan](doc/design_review.rst) keeps each finding with the run that covers it, and the [design notes](doc/design_notes.md) record the design failures met so far with their causes and fixes.
