@@ -160,7 +160,7 @@ CI keeps the committed tables true. After the sign-off it runs the characterisat
 
 A committed figure agrees with its rendering when the two differ by at most 0.5 % of the rendered figure or by one unit of the last digit that either of them prints, whichever is larger. A figure printed as 0 may therefore differ by 1, and one printed as 0.00 by 0.01.
 
-The characterisation adds about 7.5 minutes to CI, and the check about a second. The times below come from one run of .ci/run in a fresh clone with an empty HOME, on an 8-core machine, as .ci/run prints them. Each characterisation target runs its corners at once, and `make linearity` runs five corners on five cores. The whole of .ci/run took 11 minutes there, of which the three sign-offs took about 3.
+The characterisation adds about 7.5 minutes to CI, and the check about a second. The times below come from one run of .ci/run in a fresh clone with an empty HOME, on an 8-core machine, as .ci/run prints them. Each characterisation target runs its corners at once, and `make linearity` runs five corners on five cores. The whole of .ci/run took 11 minutes there, so the set-up, the tests and the three sign-offs took the other 3.5.
 
 | target | time (s) |
 |---|---|
