@@ -25,6 +25,17 @@ let level_high_mv = level_high * 1e3
 echo "level_low_mv = $&level_low_mv"
 echo "level_high_mv = $&level_high_mv"
 
+* insist that the channel sat idle before the first edge
+* A failed operating point turns into a transient one, and a channel still settling at the first
+* edge would make the figures meaningless, so level_high is dropped and every figure that uses it fails.
+meas tran level_start find out at=0.45e-6
+let start_offset_mv = abs(level_start - level_high) * 1e3
+echo "start_offset_mv = $&start_offset_mv"
+if start_offset_mv > 2
+  echo "Error: mode_change: before the first edge the output lies more than 2 mV from high gain's level at the end"
+  unlet level_high
+end
+
 * largest excursion from the new mode's level after each edge, with its sign
 let deviation = (out - level_low) * (time ge t_low) * (time lt t_high)
 let to_low_glitch_mv = vecmax(deviation) * 1e3

@@ -12,10 +12,10 @@ xm4 tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=3
 
 * Degenerate the pair in low gain
 * gain_hi high shorts the two tails, so high gain sees one tail. Low gain opens the switch and
-* leaves Rd, about 2.1 kOhm, between the sources, for a gain of 1.27 at tt. The loads and the
-* output level then stay the same in both gains.
-xm5 tailp gain_hi tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 15 ohm at ss_cold
-xrd tailp tailn vss sky130_fd_pr__res_high_po w=1 l=10
+* leaves Rd between the sources, for a gain of 0.93 to 1.00 over the corners (ac bench). The loads
+* and the output level then stay the same in both gains.
+xm5 tailp gain_hi tailn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide, so its resistance stays small against the pair's 1/gm
+xrd tailp tailn vss sky130_fd_pr__res_high_po w=1 l=10 $ 10 squares, about 3.5 kOhm, as Rf reads 2.50 kOhm for its 7.1
 
 * Load each side with 2.7 kOhm, for a gain of 3.2 at tt
 * 4 um wide for matching

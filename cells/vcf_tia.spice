@@ -28,7 +28,7 @@ xrf fb iin vss sky130_fd_pr__res_high_po w=2 l=14.15
 * Add the low-gain path
 * Rf_lg and the closed switch bring Rf_eff to 270 to 389 ohm, (gm1 + gm2) Rf_eff 2.6 to 3.8 (model bench)
 * Rf_lg1 is 3.8 um wide, not 6, so that the higher loop gain keeps the 500 uA pulse linear at ss_cold.
-* Its length stays, because a longer head would reach the gain_hi route above it.
+* Its length stays, because a longer Rf_lg1 put its fb via field onto the gain_hi route above it.
 xrflg1 fb lgmid vss sky130_fd_pr__res_high_po w=3.8 l=1.775
 xrflg2 lgsrc iin vss sky130_fd_pr__res_high_po w=6 l=0.56
 * The switch sits between the two parts of Rf_lg. The 100 ohm part on the iin side lifts its source

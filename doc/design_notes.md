@@ -174,7 +174,7 @@ benches/lg_range.sp (`make lg-range`) reads the low-gain transimpedance at 20 MH
 
 ### Channel start-up
 
-benches/channel_startup.sp was first a characterisation bench that ramped the supply over 10 us and counted from the end of the ramp. The bias settled during the ramp, so the time read 0 at several corners and a faster supply was never tried. It is now a sign-off bench with the row channel_startup, a goal of the project's own. The deck runs two transients, with ramps of 1 us and 10 us from 0 V to the corner's supply, and counts each from the moment the supply reaches 1.62 V. gain_hi follows the ramp through the fixture's 1 kOhm, and there is no light. Each run lasts 20 us after its ramp with a 100 ns step limit, and its last point gives the final values of the output common mode and the differential output. benches/meas/band.inc times the last entry of each into a 5 mV band around its final value, within a window that closes 15 us after the ramp, so an output still drifting there gives an error and no time. startup_us is the longest of the four times. At every corner the 1 us ramp is the slower, and after it the differential output settles last. A copy of the former deck at ss_hot with probes on the inner nodes (`signoff sim`, not kept) showed why. When the supply is up, vbp is still settling behind its 500 kOhm filter, so Mp4's current and the level of tia drift for some microseconds. Cc passes that drift to inp faster than Rs and Cs pass it to inn, so the converter turns it into a differential signal, which the gain stage amplifies. A step limit of 100 ns moved every time by 0.03 us or less against 10 ns at tt and ss_hot.
+benches/channel_startup.sp was first a characterisation bench that ramped the supply over 10 us and counted from the end of the ramp. The bias settled during the ramp, so the time read 0 at several corners and a faster supply was never tried. It is now a sign-off bench with the row channel_startup, a goal of the project's own. The deck runs two transients, with ramps of 1 us and 10 us from 0 V to the corner's supply, and counts each from the moment the supply reaches 1.62 V. gain_hi follows the ramp through the fixture's 1 kOhm, and there is no light. Each run lasts 20 us after its ramp with a 100 ns step limit, and its last point gives the final values of the output common mode and the differential output. benches/meas/band.inc times the last entry of each into a 5 mV band around its final value, within a window that closes 15 us after the ramp, so an output still drifting there gives an error and no time. startup_us is the longest of the four times. At every corner the 1 us ramp is the slower, and after it the differential output settles last. A copy of the former deck at ss_hot with probes on the inner nodes (`signoff sim`, not kept) showed why. When the supply is up, vbp is still settling behind its 500 kOhm filter, so Mp4's current and the level of tia drift for some microseconds. Cc passes that drift to inp faster than Rs and Cs pass it to inn, so the converter turns it into a differential signal, which the gain stage amplifies. A step limit of 100 ns moved every time by 0.03 us or less against 10 ns at tt and ss_hot (trial runs of the deck with other limits, not kept).
 
 ### Gain-pin blanking
 
