@@ -24,13 +24,13 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - serious
      - Low gain is budgeted with the full expression at Rf_eff of 210 to 315 ohm, and the gain-stage loads are shunted in low gain.
      - ac at every corner (tz_lg_dbohm, gain_step_db, peaking_lg_db); pulse_lg at every corner.
-     - Met on the extracted core (``signoff run signoff/rx_channel.toml``). The gain stage's loads are no longer shunted. Its pair is degenerated in low gain instead, and Rf_lg1 is narrower, so that the rail bypass could be held off (DR-19). tz_lg_dbohm is 43.2 to 46.6, gain_step_db 28.99 or more, peaking_lg_db 0.019 or less, and the pulse peak error -11.4 % at ss_cold and within 6 % elsewhere. The model bench prints (gm1 + gm2) Rf_eff from the input stage's operating point: 2.56 at ss_cold, 2.87 at ss_hot and 3.15 to 3.85 at the other corners, with Rf_eff of 270 to 389 ohm. Before these changes the wire resistance extracted by ``make rc`` read tz_lg_dbohm 0.2 to 0.3 dB higher, and ``make rc`` was not run again after them.
+     - Met on the extracted core (``signoff run signoff/rx_channel.toml``). The gain stage's loads are no longer shunted. Its pair is degenerated in low gain instead, and Rf_lg1 is narrower, so that the rail bypass could be held off (DR-19). tz_lg_dbohm is 43.2 to 46.6, gain_step_db 28.99 or more, peaking_lg_db 0.019 or less, and the pulse peak error -11.4 % at ss_cold and within 6 % elsewhere. The model bench prints (gm1 + gm2) Rf_eff from the input stage's operating point: 2.56 at ss_cold, 2.87 at ss_hot and 3.15 to 3.85 at the other corners, with Rf_eff of 270 to 389 ohm. With the wire resistance extracted (``make rc`` at commit eb0fa2b) tz_lg_dbohm reads 0.17 to 0.23 dB higher, 46.82 at ss_hot, and the pulse peak error -12.6 % at ss_cold.
    * - DR-3
      - A mid-rail switch with its body at vss has kilohms of Ron at ss_cold, and one sized for 10 ohm puts 0.2 to 0.5 pF on in and tia.
      - serious
      - One nfet_01v8_lvt in an isolated p-well over deep n-well. Its well is tied to its source while closed and to vss while open, and its Ron counts in Rf_eff.
      - ac and loop in both gains at every corner; ``make switch-load``; pulse_lg at ss_cold and ff_hot.
-     - Met. On the extracted core (``signoff run signoff/rx_channel.toml``, commit 1839c65), phase margin is 66.6 deg or more in high gain and 69.2 deg or more in low gain, and pulse_lg reads -11.4 % at ss_cold and -1.3 % at ff_hot. At fs, 1.62 V, -40 C, a crossed corner, the switch alone had 195 ohm and the low-gain rows failed, so a pfet now sits beside it. ``make switch-load`` can compare only schematics, because the drawn core has no variant without its switch devices. It reads 591.6 MHz with them and 582.1 MHz without them at tt, a change of 1.6 %, within the 5 % band. The switch devices lift the input stage slightly within the band and steepen its fall above it, so the figure follows the gain stage's pole. It read 5.6 % before the gain stage was degenerated and 4.1 % with xc1 at 3.9 um.
+     - Met. On the extracted core (``signoff run signoff/rx_channel.toml``, commit 1839c65, and the same figures at commit 88529a8), phase margin is 66.6 deg or more in high gain and 69.2 deg or more in low gain, and pulse_lg reads -11.4 % at ss_cold and -1.3 % at ff_hot. At fs, 1.62 V, -40 C, a crossed corner, the switch alone had 195 ohm and the low-gain rows failed, so a pfet now sits beside it. ``make switch-load`` can compare only schematics, because the drawn core has no variant without its switch devices. It reads 591.6 MHz with them and 582.1 MHz without them at tt, a change of 1.6 %, within the 5 % band. The switch devices lift the input stage slightly within the band and steepen its fall above it, so the figure follows the gain stage's pole. It read 5.6 % before the gain stage was degenerated and 4.1 % with xc1 at 3.9 um.
    * - DR-4
      - inoise_total divides by Tz(f) at each frequency and reads 207 nA at tt against about 102 nA by the specification's definition.
      - serious
@@ -48,7 +48,7 @@ The plan was reviewed before design by hand calculation, with no simulation, and
      - minor
      - Noise and input capacitance are budgeted part by part.
      - Per-device .noise breakdown at tt and ss_hot, each line within 20 % of its budget (``make noise-breakdown``, on the schematic).
-     - Not met. At tt and ss_hot on the schematic (``make noise-breakdown``, commit 1839c65) the lines read Rf 65.8 and 62.8 nA (budget 55), Mp1, Mn2, Mn3 and Mp4 84.2 and 87.0 nA (55), Rg 39.4 and 39.1 nA (40), gain stage 94.3 and 87.8 nA (80), followers 18.1 and 18.8 nA (20), and Rb and Rs 25.4 and 20.2 nA (25). Every line but the input devices (+53 % and +58 %, mostly Mn2 and Mn3) is within 20 % at both corners, Rf at tt by 0.2 nA since xc1 shrank to 3.65 um for the bandwidth's stretch row. Unbudgeted lines add about 28 nA at tt (bias 11.4, the low-gain switch's drivers and Rf_lg 17.8, the fixture's 20 ohm 18.6). The lines add up to 153.8 nA at tt and 149.1 nA at ss_hot, equal to the noise bench on the schematic. With the extracted core the total is 144.3 nA at tt and 186.4 nA at ff_hot, above the plan's 125 nA budget and under the 250 nA limit. Three attempts on the input devices are recorded in the design notes ("Input-device noise against its budget"). No run checks the input capacitance budget.
+     - Not met. At tt and ss_hot on the schematic (``make noise-breakdown``, commit 1839c65, and the same figures at commit eb0fa2b) the lines read Rf 65.8 and 62.8 nA (budget 55), Mp1, Mn2, Mn3 and Mp4 84.2 and 87.0 nA (55), Rg 39.4 and 39.1 nA (40), gain stage 94.3 and 87.8 nA (80), followers 18.1 and 18.8 nA (20), and Rb and Rs 25.4 and 20.2 nA (25). Every line but the input devices (+53 % and +58 %, mostly Mn2 and Mn3) is within 20 % at both corners, Rf at tt by 0.2 nA since xc1 shrank to 3.65 um for the bandwidth's stretch row. Unbudgeted lines add about 28 nA at tt (bias 11.4, the low-gain switch's drivers and Rf_lg 17.8, the fixture's 20 ohm 18.6). The lines add up to 153.8 nA at tt and 149.1 nA at ss_hot, equal to the noise bench on the schematic. With the extracted core the total is 144.3 nA at tt and 186.4 nA at ff_hot, above the plan's 125 nA budget and under the 250 nA limit. Three attempts on the input devices are recorded in the design notes ("Input-device noise against its budget"). No run checks the input capacitance budget.
    * - DR-7
      - A weak-inversion pair compresses by 10 % at 13 uA in high gain at ss_cold, which would cut the dynamic range to about 3,100.
      - minor

@@ -128,12 +128,8 @@ def compare_table(label, committed, rendered):
     if differences:
         return differences
     committed_headings, rendered_headings = committed[0], rendered[0]
-    for heading in rendered_headings:
-        if heading not in committed_headings:
-            differences.append(f"{label}, column '{heading}': missing in the committed table")
-    for heading in committed_headings:
-        if heading not in rendered_headings:
-            differences.append(f"{label}, column '{heading}': missing in the rendered table")
+    differences += one_sided(committed_headings, rendered_headings,
+                             lambda heading, side: f"{label}, column '{heading}': missing in the {side} table")
     common = [heading for heading in rendered_headings if heading in committed_headings]
     if not differences and committed_headings != rendered_headings:
         differences.append(f"{label}: columns in another order, committed {committed_headings}, "
@@ -209,17 +205,19 @@ def compare_block(label, committed, rendered):
     return differences
 
 
+def one_sided(committed, rendered, say):
+    """Return say(key, side) for every key that one side lacks, the committed side's gaps first."""
+    return ([say(key, "committed") for key in rendered if key not in committed]
+            + [say(key, "rendered") for key in committed if key not in rendered])
+
+
 def compare_documents(committed, rendered, document):
     """Return every difference between the marker blocks of a committed and a rendered document."""
     committed_blocks = marker_blocks(committed, document)
     rendered_blocks = marker_blocks(rendered, f"{document}, rendered")
-    differences = []
-    for name in rendered_blocks:
-        if name not in committed_blocks:
-            differences.append(f"{document}, {name}: table missing in the committed document")
+    differences = one_sided(committed_blocks, rendered_blocks,
+                            lambda name, side: f"{document}, {name}: table missing in the {side} document")
     for name in committed_blocks:
-        if name not in rendered_blocks:
-            differences.append(f"{document}, {name}: table missing in the rendered document")
-        else:
+        if name in rendered_blocks:
             differences += compare_block(f"{document}, {name}", committed_blocks[name], rendered_blocks[name])
     return differences

@@ -121,7 +121,7 @@ A copy of the tt run deck with extra measurements, not kept, shows how the outpu
 
 The noise_breakdown deck runs the noise bench's analysis with a summary count of one (`noise v(outp,outn) ipd dec 50 1e6 1e9 1`). With that count, ngspice 45 adds every device's integrated output noise to the integrated noise plot, in V rms unless sqrnoise is set. A MOS device appears as onoise_total.m.PATH and a resistor as onoise_total_r.PATH (each sky130 resistor as a body and a head), and the parts of a device (id, 1overf, thermal and others) follow its name. Without the count the plot holds onoise_total alone. The deck writes the plot with `print all` into contributions.txt in its run folder, and the script adds the devices' powers line by line and divides the square root of each sum by the 20 MHz transimpedance. The script fails if its lines do not add up to ngspice's own total within 0.5 %.
 
-The table comes from `make noise-breakdown` on the present channel (degenerated gain-stage pair, rail bypass held off, xc1 at 3.65 um, commit 1839c65).
+The table comes from `make noise-breakdown` on the present channel (degenerated gain-stage pair, rail bypass held off, xc1 at 3.65 um), run at commit 1839c65 and again at commit eb0fa2b with the same figures.
 
 | line | tt (nA rms) | ss_hot (nA rms) | budget (nA rms) | within 20 % |
 |---|---|---|---|---|
@@ -566,17 +566,17 @@ No AC run of the core sets any parameter. The pulse model now filters the photoc
 
 ### Results
 
-The table comes from `signoff sim signoff/rx_channel.toml model --corner CORNER --schematic` at commit 2cbe93e, one corner at a time. All figures are the model's bench on the schematic. The transistors' figures are the whole channel (bandwidth) and the core alone (stage) of the same bench.
+The table comes from `signoff sim signoff/rx_channel.toml model --corner CORNER --schematic` at commit eb0fa2b, one corner at a time, on the channel of the present design (rail bypass held off, degenerated gain stage). All figures are the model's bench on the schematic. The transistors' figures are the whole channel (bandwidth) and the core alone (stage) of the same bench. At commit 2cbe93e, when the model was built, the same runs read tz_error_db of +0.012 to +0.017 dB and bw_error_pct of -0.3 to +3.4 %.
 
 | corner | tz_error_db (dB) | bw_error_pct (%) | bandwidth, model (MHz) | bandwidth, transistors (MHz) | stage, model (MHz) | stage, transistors (MHz) | gm12_rf_eff_lg |
 |---|---|---|---|---|---|---|---|
-| tt | +0.015 | +1.7 | 585.8 | 575.9 | 917.9 | 891.4 | 2.91 |
-| ss_cold | +0.017 | +3.4 | 573.7 | 554.9 | 821.6 | 812.9 | 2.25 |
-| ss_hot | +0.016 | +2.5 | 513.9 | 501.2 | 768.0 | 753.0 | 2.58 |
-| ff_cold | +0.012 | -0.3 | 577.4 | 579.4 | 913.9 | 884.5 | 3.62 |
-| ff_hot | +0.013 | -0.0 | 509.7 | 509.8 | 752.6 | 732.3 | 2.90 |
+| tt | +0.014 | +0.7 | 596.5 | 592.4 | 864.0 | 845.8 | 3.21 |
+| ss_cold | +0.016 | +1.8 | 569.4 | 559.6 | 769.2 | 763.5 | 2.58 |
+| ss_hot | +0.016 | +1.3 | 515.1 | 508.7 | 721.1 | 711.3 | 2.88 |
+| ff_cold | +0.011 | -0.8 | 591.6 | 596.3 | 871.1 | 852.3 | 3.84 |
+| ff_hot | +0.013 | -0.6 | 517.3 | 520.3 | 718.6 | 706.7 | 3.14 |
 
-model_agreement holds tz_error_db within 1 dB and the row model_bandwidth, a goal of the project's own, holds bw_error_pct within 10 %. The low-gain transimpedance agrees within 0.022 dB. The transistors' channel bandwidth is read from a sweep of 50 points a decade from 20 MHz, as the ac bench reads it (575.9 MHz here against 575.5 MHz from `signoff sim signoff/rx_channel.toml ac --corner tt --schematic`). gm12_rf_eff_lg is (gm1 + gm2) Rf_eff in low gain, with gm1 through the bypassed rail. The design review asks for 2.5 or more at ss_hot, where it reads 2.58.
+model_agreement holds tz_error_db within 1 dB and the row model_bandwidth, a goal of the project's own, holds bw_error_pct within 10 %. The low-gain transimpedance reads 0.36 to 0.47 dB low (tz_lg_error_db), against 0.022 dB or less at commit 2cbe93e, with the shunted gain stage (section "Gain pin's tail"). The transistors' channel bandwidth is read from a sweep of 50 points a decade from 20 MHz, as the ac bench reads it (592.4 MHz here against 591.6 MHz from `signoff sim signoff/rx_channel.toml ac --corner tt --schematic` at the same commit). gm12_rf_eff_lg is (gm1 + gm2) Rf_eff in low gain, with gm1 through the rail. The design review asks for 2.5 or more at ss_hot, where it reads 2.88.
 
 ### What the rail does
 
@@ -687,6 +687,8 @@ Most of what is left lies in Magic's model of the devices, not in wires. Every s
 The low-gain transimpedance with resistance now reads 0.2 to 0.3 dB above the capacitance-only figure, against 1.9 to 2.4 dB before. The high-gain bandwidth with resistance lies 2.1 % below the capacitance-only figure at tt, 3.5 % at ss_cold, 2.8 % at ss_hot and 0.6 % at ff_hot. Copies of the tt netlist with one group of resistors shorted at a time put most of the rest in the substrate (8.6 MHz with all of vss shorted, 3.9 MHz of it around Mng and Mbg, whose shared 1 um source strip has about 100 ohm of contact), in the well (2.0 MHz) and in the switch's gate (2.2 MHz). At fs_cold, the crossed corner at which the low-gain pfet carries the branch, the low-gain transimpedance with resistance reads 48.00 dBOhm against 49.70 dBOhm for the former drawing (benches/rc.toml ac, with that corner added in a scratch configuration that is not kept).
 
 The 500 uA low-gain pulse with resistance reads -1.51, -13.55, -5.03, +0.10 and +0.13 % at tt, ss_cold, ss_hot, ff_cold and ff_hot. At ss_cold the former drawing read -12.55 % with resistance and the present one -12.35 % on the capacitance-only extraction. The loop's own wiring raised Rf_eff and hid part of the compression that the resistance of Mp1's source path (rail and vdd) adds in low gain. In copies of the ss_cold netlist taken before the rail's via fields, shorting iin, lgmid, lgsrc or fb moved the figure further from zero (to -14.11 % with iin), and shorting rail or vdd moved it 1.1 or 0.8 points towards zero. The via fields on the rail bus then took it from -13.75 to -13.55 %. The row's bound of 15 % holds at every corner.
+
+`make rc` ran again at commit eb0fa2b, on the channel without the rail bypass (degenerated gain stage, narrower Rf_lg1, xc1 at 3.65 um). With resistance the low-gain transimpedance reads 45.38, 46.63, 46.82, 43.87 and 43.37 dBOhm at tt, ss_cold, ss_hot, ff_cold and ff_hot, 0.17 to 0.23 dB above the capacitance-only figures of `signoff run signoff/rx_channel.toml` (45.18, 46.46, 46.64, 43.64 and 43.16 dBOhm). The high-gain bandwidth with resistance reads 437.7, 400.8, 370.7, 468.6 and 411.1 MHz, against 448.2, 415.7, 382.1, 467.9 and 414.5 MHz capacitance-only. The 500 uA low-gain pulse with resistance reads -2.90, -12.59, -6.53, -0.78 and -1.75 %, against -2.50, -11.44, -5.94, -0.44 and -1.28 % capacitance-only, so the resistance still costs about 1.1 points at ss_cold, and the row keeps 2.4 points to its bound there.
 
 ### Capacitance only
 
