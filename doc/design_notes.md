@@ -230,7 +230,7 @@ Attempt 5 took pulse_lg to -14.96 % at ss_cold (limit 15 %), from -11.9 % withou
 
 ### Result
 
-The drawn core carries the filter (two res_high_po_5p73, 24 pF of nfet_01v8 capacitance), the rail bypass (since held off, section "Gain pin's tail"), the 0.3 share of Cs and the switch's deep n-well ring on the rail (sections "Layout with the rail filter", "Layout with the low-gain pfet" and "Layout with a short feedback loop" below). The table comes from the psrr bench of `signoff run signoff/rx_channel.toml` at commit 921d2a6, which ended SIGNOFF PASS, on the extracted core, with the pfet beside the low-gain switch and the lvt followers in place and before the rail bypass was held off. The datasheet's supply-rejection table gives the present channel's figures from the last sign-off. "Before" is the extracted channel of the start of this work, from `signoff sim benches/characterisation.toml psrr --corner CORNER` with the same deck. Noise is the same run's noise bench (row noise), against the extracted channel before the change.
+The drawn core carries the filter (two res_high_po_5p73, 24 pF of nfet_01v8 capacitance), the rail bypass (since held off, section "Gain pin's tail"), the 0.3 share of Cs and the switch's deep n-well ring on the rail (sections "Layout with the rail filter", "Layout with the low-gain pfet" and "Layout with a short feedback loop" below). The table comes from the psrr bench of a run of `signoff run signoff/rx_channel.toml` before the rail bypass was held off, which ended SIGNOFF PASS, on the extracted core, with the pfet beside the low-gain switch and the lvt followers in place. The datasheet's supply-rejection table gives the present channel's figures from the last sign-off. "Before" is the extracted channel of the start of this work, from `signoff sim benches/characterisation.toml psrr --corner CORNER` with the same deck. Noise is the same run's noise bench (row noise), against the extracted channel before the change.
 
 | corner | 1 MHz | 10 MHz | 100 MHz | 1 GHz | worst | at | before | tia/vdd, 1 MHz | 100 MHz | 500 MHz | noise | before | change |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
