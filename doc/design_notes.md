@@ -421,7 +421,7 @@ The first run of `make crossed`, on the extracted core after the driver and bias
 
 The run of `make crossed` on the extracted core of the hardened channel (rail filter, pfet beside the low-gain switch, short feedback loop) met every binding row and device_margin at every crossed corner, and missed the stretch row bandwidth_stretch at ff_hot_rc_high with 295.1 MHz.
 
-The table below comes from the last runs of `make crossed`, on the extracted core of the channel without the rail bypass, with the degenerated gain-stage pair and xc1 at 3.65 um (sections "Gain pin's tail" and "Bandwidth stretch at ff_hot_rc_high"). The benches ac to op ran at commit 1839c65, and mode_change and channel_startup, which the crossed benches now include, at commit 88529a8 on the same circuit.
+The table below comes from the last runs of `make crossed`, on the extracted core of the channel without the rail bypass, with the degenerated gain-stage pair and xc1 at 3.65 um (sections "Gain pin's tail" and "Bandwidth stretch at ff_hot_rc_high"). The whole of `make crossed`, mode_change and channel_startup now among its benches, ran at commit 1e1c8da and gave the same table as the runs of the same circuit at commits 1839c65 and 88529a8 before it.
 
 | corner | tz_hg (dBOhm) | bw_hg (MHz) | tz_lg (dBOhm) | gain step (dB) | pulse_lg error | pm_hg, pm_lg (deg) | width (ns) | tail (V) | power (mW) | least margin (mV) | into 2 mV (us) | into 10 mV (ns) | start-up (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
